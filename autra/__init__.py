@@ -1,0 +1,1 @@
+"""Analog layout primitives for IHP SG13G2."""

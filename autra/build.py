@@ -1,0 +1,100 @@
+"""Build the layout of a signed-off cell from its schematic: python -m autra.build CELL OUT.gds"""
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from . import kit as kits
+from . import schematic
+from .guard_ring import ringed_device
+from .kit import ParameterError
+from .source_pair import source_pair
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _pair_sizes(sheet):
+    devices = [sheet.instance("MA"), sheet.instance("MB")]
+    for device in devices:
+        if device.model != "sg13_lv_nmos":
+            raise schematic.SchematicError(f"{sheet.path}: {device.name} is {device.model}, not sg13_lv_nmos")
+        for key in ("w", "l", "ng"):
+            if key not in device.params:
+                raise schematic.SchematicError(f"{sheet.path}: {device.name} gives no {key}")
+        if device.params.get("m", 1) != 1:
+            raise schematic.SchematicError(f"{sheet.path}: {device.name} has m other than 1; give its fingers as ng")
+    first, second = (d.params for d in devices)
+    if any(abs(first[k] - second[k]) > 1e-12 * max(1.0, abs(first[k])) for k in ("w", "l", "ng")):
+        raise schematic.SchematicError(f"{sheet.path}: MA and MB differ in size; the pair is matched")
+    return {"w": round(first["w"] * 1e6, 4), "l": round(first["l"] * 1e6, 4), "fingers": int(round(first["ng"]))}
+
+
+def _source_pair(kit, layout, name, sheet):
+    return source_pair(kit, layout, name=name, **_pair_sizes(sheet))
+
+
+def _guard_ring(kit, layout, name, sheet):
+    device = sheet.instance("M1")
+    kind = {"sg13_lv_nmos": "p", "sg13_lv_pmos": "n"}.get(device.model)
+    if kind is None:
+        raise schematic.SchematicError(f"{sheet.path}: M1 is {device.model}; a ring encloses sg13_lv_nmos or sg13_lv_pmos")
+    if round(device.params.get("ng", 1)) != 1:
+        raise schematic.SchematicError(f"{sheet.path}: M1 must have one finger")
+    return ringed_device(kit, layout, device.params["w"] * 1e6, device.params["l"] * 1e6, name=name, kind=kind)
+
+
+GENERATORS = {
+    "source_pair": _source_pair,
+    "guard_ring": _guard_ring,
+}
+
+
+def generator_of(cell):
+    for prefix in sorted(GENERATORS, key=len, reverse=True):
+        if cell == prefix or cell.startswith(prefix + "_"):
+            return GENERATORS[prefix]
+    raise ParameterError("cell", cell, f"no generator draws it; known: {', '.join(sorted(GENERATORS))}")
+
+
+def build(cell, out, cells_dir=None, kit_name="ihp-sg13g2"):
+    """Write the layout of `cell` to `out`, sizes read from cells/CELL.spice; nothing is left on failure."""
+    generate = generator_of(cell)
+    kit = kits.load(kit_name)
+    sheet = schematic.read(Path(cells_dir or ROOT / "cells") / f"{cell}.spice", cell)
+    layout = kit.new_layout()
+    top = generate(kit, layout, cell, sheet)
+    for other in [c for c in layout.each_cell() if c.cell_index() != top.cell_index() and c.is_top()]:
+        layout.delete_cell(other.cell_index())
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(suffix=".gds", dir=out.parent)
+    os.close(handle)
+    try:
+        layout.write(temporary)
+        os.replace(temporary, out)
+    finally:
+        if os.path.exists(temporary):
+            os.remove(temporary)
+    return top.dbbox()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m autra.build", description=__doc__)
+    parser.add_argument("cell")
+    parser.add_argument("out")
+    parser.add_argument("--cells", help="folder of the schematics (default: the project's cells/)")
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    args = parser.parse_args(argv)
+    try:
+        box = build(args.cell, args.out, args.cells, args.kit)
+    except (ValueError, OSError) as error:
+        print(f"autra.build: {args.cell}: {error}", file=sys.stderr)
+        return 2
+    print(f"{args.cell}: {box.width():.2f} x {box.height():.2f} um -> {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
