@@ -1,9 +1,9 @@
 PYTHON ?= python3
-CELLS := source_pair guard_ring
+CELLS := source_pair source_pair_w20_l1 source_pair_w120_l0p5 guard_ring
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard autra/*.py)
 
-.PHONY: all layouts signoff test unit clean
+.PHONY: all layouts check-rings signoff test unit clean
 
 all: signoff
 
@@ -12,13 +12,16 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: cells/%.spice $(SOURCES)
 	$(PYTHON) -m autra.build $* $@
 
+check-rings: layouts
+	$(PYTHON) checks/guard_rings.py $(LAYOUTS)
+
 signoff: layouts
 	signoff run signoff/folder.toml
 
 unit: layouts
 	$(PYTHON) -m pytest -q
 
-test: unit signoff
+test: unit check-rings signoff
 
 clean:
 	rm -rf build
