@@ -10,6 +10,7 @@ from . import kit as kits
 from . import schematic
 from .guard_ring import ringed_device
 from .kit import ParameterError
+from .rgc_source import DEVICES, rgc_source
 from .source_pair import source_pair
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,7 +46,27 @@ def _guard_ring(kit, layout, name, sheet):
     return ringed_device(kit, layout, device.params["w"] * 1e6, device.params["l"] * 1e6, name=name, kind=kind)
 
 
+def _rgc_source(kit, layout, name, sheet):
+    sizes = {}
+    for device, (model, *_nets) in DEVICES.items():
+        instance = sheet.instance(device)
+        if instance.model != model:
+            raise schematic.SchematicError(f"{sheet.path}: {device} is {instance.model}, not {model}")
+        sizes[device] = _size(sheet, instance)
+    return rgc_source(kit, layout, sizes, name=name)
+
+
+def _size(sheet, instance):
+    for key in ("w", "l", "ng"):
+        if key not in instance.params:
+            raise schematic.SchematicError(f"{sheet.path}: {instance.name} gives no {key}")
+    if instance.params.get("m", 1) != 1:
+        raise schematic.SchematicError(f"{sheet.path}: {instance.name} has m other than 1; give its fingers as ng")
+    return (round(instance.params["w"] * 1e6, 4), round(instance.params["l"] * 1e6, 4), int(round(instance.params["ng"])))
+
+
 GENERATORS = {
+    "rgc_source": _rgc_source,
     "source_pair": _source_pair,
     "guard_ring": _guard_ring,
 }
