@@ -163,10 +163,11 @@ def main(argv=None):
     if not argv or argv[0] not in COMMANDS or len(argv) > 2:
         print(__doc__, file=sys.stderr)
         return 2
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print(f"measure {argv[0]}: no run folder {str(folder)!r}", file=sys.stderr)
+    target = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not target or not Path(target).is_dir():
+        print(f"measure {argv[0]}: no run folder {target!r}", file=sys.stderr)
         return 1
+    folder = Path(target)
     try:
         figures = COMMANDS[argv[0]](folder)
     except MeasureError as error:

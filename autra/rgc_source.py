@@ -1,7 +1,7 @@
 """Regulated-cascode current source: M1 under cascode M2, regulated by a folded-cascode amplifier.
 
-The NMOS rows stand on the substrate inside a p+ ring tied to VSS. M1 and its reference M0
-share two rows, with M0's fingers spread about the centre, and every row ends in dummies.
+The NMOS rows stand on the substrate inside a p+ ring tied to VSS. M1 fills four rows with
+one finger of its reference M0 at the centre of each, and every row ends in dummies.
 The amplifier's PMOS rows sit above them in NWell inside an n+ ring tied to VDD. Metal3
 straps join the rows, and the ports OUT, VX, IBIAS, VDD and VSS and the probe node X are
 labelled on them.
@@ -40,7 +40,6 @@ DEVICES = {
 
 RING_WIDTH = 0.6
 RING_SPACE = 1.0
-TAP = 0.6
 
 
 class Sizes:
@@ -102,24 +101,33 @@ def _interleave(first, second):
     return sequence
 
 
-def nmos_rows(sizes):
+def nmos_rows(sizes, m1_rows=4):
+    """M1 in rows with one M0 finger at each row's centre, the sinks and the cascodes."""
     m1 = sizes.units("M1")
     m0 = sizes.units("M0")
-    half = len(m1) // 2
-    first = _spread(m1[:half], m0[: len(m0) // 2] if len(m0) > 1 else m0)
-    second = _spread(m1[half:], m0[len(m0) // 2:] if len(m0) > 1 else [])
-    sinks = sizes.units("MN5", sizes.fingers("MN5") // 2) + _interleave(sizes.units("MN1"), sizes.units("MN2")) \
-        + sizes.units("MN5", sizes.fingers("MN5") - sizes.fingers("MN5") // 2)
+    if len(m0) != m1_rows or len(m1) % m1_rows:
+        raise ParameterError("M0.ng", len(m0), f"M0 needs one finger in each of {m1_rows} rows, "
+                                               f"and M1 ({len(m1)} fingers) an equal share of each")
+    share = len(m1) // m1_rows
+    mirrors = [_spread(m1[index * share:(index + 1) * share], [m0[index]]) for index in range(m1_rows)]
+
+    # sinks in two rows, the lower one the complement of the upper
+    mn1, mn2 = sizes.units("MN1"), sizes.units("MN2")
+    if len(mn1) != len(mn2):
+        raise ParameterError("MN2.ng", len(mn2), f"the sinks MN1 and MN2 must have equal finger counts ({len(mn1)})")
+    upper = [mn1[0] if index % 4 in (0, 3) else mn2[0] for index in range(len(mn1))]
+    lower = [mn2[0] if unit is mn1[0] else mn1[0] for unit in upper]
+    mn5 = sizes.units("MN5")
+    half = len(mn5) // 2
+    sinks = [upper + mn5[:half], mn5[half:] + lower]
+
     cascodes = sizes.units("MN7") + _interleave(sizes.units("MNC1"), sizes.units("MNC2"))
-    m2 = sizes.units("M2")
     middle = len(cascodes) // 2 + 1
-    cascodes = cascodes[:middle] + m2 + cascodes[middle:]
-    return [
-        (_framed(first), ["X", "IBIAS", "VSS"], ["IBIAS"]),
-        (_framed(second), ["X", "IBIAS", "VSS"], ["IBIAS"]),
-        (_framed(sinks), ["F1", "F2", "PB", "VSS"], ["IBIAS"]),
-        (_framed(cascodes), ["OUT", "X", "G2", "F1", "D2", "F2", "VNC", "VSS"], ["G2", "VNC"]),
-    ]
+    cascodes = cascodes[:middle] + sizes.units("M2") + cascodes[middle:]
+    rows = [(_framed(units), ["X", "IBIAS", "VSS"], ["IBIAS"]) for units in mirrors]
+    rows += [(_framed(units), ["F1", "F2", "PB", "VSS"], ["IBIAS"]) for units in sinks]
+    rows.append((_framed(cascodes), ["OUT", "X", "G2", "F1", "D2", "F2", "VNC", "VSS"], ["G2", "VNC"]))
+    return rows
 
 
 def pmos_rows(sizes):
@@ -141,7 +149,7 @@ def rgc_source(kit, layout, sizes, name="rgc_source"):
     nmos = nmos_rows(sizes)
     pmos = pmos_rows(sizes)
     for index, (units, sd_nets, gate_nets) in enumerate(nmos):
-        block.add_row(units, sd_nets, gate_nets, space_below=0.0 if index == 0 else TAP + 2 * PITCH)
+        block.add_row(units, sd_nets, gate_nets, space_below=0.0 if index == 0 else PITCH - TRACK)
     well_gap = RING_SPACE + RING_WIDTH + 2 * implant_margin(kit, "n") + RING_SPACE
     for index, (units, sd_nets, gate_nets) in enumerate(pmos):
         block.add_row(units, sd_nets, gate_nets, space_below=well_gap if index == 0 else PITCH - TRACK)
@@ -160,7 +168,6 @@ def rgc_source(kit, layout, sizes, name="rgc_source"):
         block.strap(net, centre + slot * STRAP_PITCH, label=net in labels)
 
     # rings: n+ around the pmos rows, p+ around everything, with tap bars between nmos rows
-    nmos_rows_placed = block.rows[: len(nmos)]
     pmos_rows_placed = block.rows[len(nmos):]
     content = cell.dbbox()
     pmos_box = db.DBox(content.left, pmos_rows_placed[0].bottom, content.right, content.top)
@@ -169,9 +176,6 @@ def rgc_source(kit, layout, sizes, name="rgc_source"):
     well = n_outer.enlarged(implant_margin(kit, "n"), implant_margin(kit, "n"))
     p_inner = (content + well).enlarged(RING_SPACE, RING_SPACE)
     p_outer = add_ring(kit, cell, p_inner, "VSS", "p", RING_WIDTH, label_side="bottom")
-    for lower, upper in zip(nmos_rows_placed, nmos_rows_placed[1:]):
-        y = (lower.top + upper.bottom) / 2
-        _tap_bar(kit, cell, p_inner, y)
 
     # supplies: straps onto their rings
     vss_x = centre + slots["VSS"] * STRAP_PITCH
@@ -180,20 +184,8 @@ def rgc_source(kit, layout, sizes, name="rgc_source"):
     vdd_ring = (n_outer.bottom + n_inner.bottom) / 2
     block.strap("VSS", vss_x, bottom=vss_ring, label=True)
     block.strap("VDD", vdd_x, bottom=vdd_ring, label=True)
+    block.draw_tracks()
     for x, y in ((vss_x, vss_ring), (vdd_x, vdd_ring)):
         box = db.DBox(x - RING_WIDTH / 2, y - RING_WIDTH / 2, x + RING_WIDTH / 2, y + RING_WIDTH / 2)
         draw.via_stack(kit, cell, "Metal1", "Metal3", box)
     return cell
-
-
-def _tap_bar(kit, cell, inner, y):
-    """A p+ tap across the ring at height `y`, joined to the ring by Metal1."""
-    gap = 2 * kit.rule("Act_b")
-    activ = db.DBox(inner.left + gap, y - TAP / 2, inner.right - gap, y + TAP / 2)
-    draw.rect(kit, cell, "Activ.drawing", activ.left, activ.bottom, activ.right, activ.top)
-    margin = implant_margin(kit, "p")
-    # the implant runs into the ring's, because a gap narrower than pSD.b is not allowed
-    draw.rect(kit, cell, "pSD.drawing", inner.left, activ.bottom - margin, inner.right, activ.top + margin)
-    draw.rect(kit, cell, "Metal1.drawing", inner.left, activ.bottom, inner.right, activ.top)
-    inset = kit.rule("Cnt_c")
-    draw.contacts(kit, cell, activ.enlarged(-inset, -inset))

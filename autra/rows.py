@@ -2,8 +2,8 @@
 
 Every unit of a row stands on the same diffusion baseline. Its source and drain strips run
 down on Metal1 to the row's source and drain tracks below it, and its gate runs up in poly to
-the row's gate tracks above it. Each track spans the whole block, so a vertical Metal3 strap
-of a net meets every track of that net wherever it stands.
+the row's gate tracks above it. A vertical Metal3 strap of a net meets every track of that
+net. Tracks are drawn last, each from its leftmost to its rightmost connection.
 """
 
 from dataclasses import dataclass, field
@@ -60,6 +60,7 @@ class Block:
         self.left = 0.0
         self.right = 0.0
         self.straps = {}
+        self.reach = {}
 
     def finger(self, unit):
         key = (unit.model, round(unit.w, 4), round(unit.l, 4))
@@ -104,16 +105,26 @@ class Block:
         return y
 
     def draw_rows(self, ring_net_of):
-        """Draw units, strips, gates and tracks; `ring_net_of(model)` names a dummy's net."""
+        """Draw units, strips and gates; `ring_net_of(model)` names a dummy's net."""
         for row in self.rows:
             start = self.left + (self.right - self.left - self.width_of(row.units)) / 2
-            for net, y in list(row.tracks.items()) + list(row.gate_tracks.items()):
-                draw.wire(self.kit, self.cell, "Metal2", (self.left, y), (self.right, y), TRACK)
             x = start
             for unit in row.units:
                 finger = self.finger(unit)
                 self._draw_unit(row, unit, finger, x - finger.active.left, ring_net_of(unit.model))
                 x += finger.active.width() + self.gap
+
+    def _reach(self, y, x):
+        self.reach.setdefault(round(y, 4), []).append(x)
+
+    def draw_tracks(self):
+        """Each track, from its leftmost to its rightmost connection."""
+        for row in self.rows:
+            for net, y in list(row.tracks.items()) + list(row.gate_tracks.items()):
+                xs = self.reach.get(round(y, 4))
+                if not xs:
+                    raise ParameterError("net", net, "has a track that nothing connects to")
+                draw.wire(self.kit, self.cell, "Metal2", (min(xs), y), (max(xs), y), TRACK)
 
     def _draw_unit(self, row, unit, finger, x, ring_net):
         kit, cell = self.kit, self.cell
@@ -138,6 +149,7 @@ class Block:
             box = db.DBox(strip.center().x - pad / 2, y - TRACK / 2, strip.center().x + pad / 2, y + TRACK / 2)
             draw.rect(kit, cell, "Metal1.drawing", box.left, box.bottom, box.right, box.top)
             draw.vias(kit, cell, "Metal1", box)
+            self._reach(y, strip.center().x)
 
         if unit.dummy:
             # gate, source and drain of a dummy joined on Metal1 above the channel
@@ -148,6 +160,7 @@ class Block:
         box = db.DBox(gate_x - pad / 2, gate_y - TRACK / 2, gate_x + pad / 2, gate_y + TRACK / 2)
         draw.rect(kit, cell, "Metal1.drawing", box.left, box.bottom, box.right, box.top)
         draw.vias(kit, cell, "Metal1", box)
+        self._reach(gate_y, gate_x)
 
     def track_heights(self, net):
         heights = []
@@ -167,6 +180,7 @@ class Block:
         draw.rect(self.kit, self.cell, "Metal3.drawing", x - STRAP / 2, low, x + STRAP / 2, high)
         for y in heights:
             draw.vias(self.kit, self.cell, "Metal2", db.DBox(x - STRAP / 2, y - TRACK / 2, x + STRAP / 2, y + TRACK / 2))
+            self._reach(y, x)
         self.straps[net] = (x, low, high)
         if label:
             y = heights[0]

@@ -3,7 +3,7 @@
 
 .subckt rgc_source OUT VX IBIAS VDD VSS
 * current device and its reference
-XM0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=30u l=1.2u ng=3 m=1
+XM0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=30u l=1.2u ng=4 m=1
 XM1 X IBIAS VSS VSS sg13_lv_nmos w=400u l=1.2u ng=40 m=1
 * cascode
 XM2 OUT G2 X VSS sg13_lv_nmos w=20u l=0.25u ng=4 m=1
