@@ -1,7 +1,7 @@
 """Regulated-cascode current source: M1 under cascode M2, regulated by a folded-cascode amplifier.
 
-The NMOS rows stand on the substrate inside a p+ ring tied to VSS. M1 fills four rows with
-one finger of its reference M0 at the centre of each, and every row ends in dummies.
+The NMOS rows stand on the substrate inside a p+ ring tied to VSS. M1 fills three rows
+with one finger of its reference M0 at the centre of each, and every row ends in dummies.
 The amplifier's PMOS rows sit above them in NWell inside an n+ ring tied to VDD. Metal3
 straps join the rows, and the ports OUT, VX, IBIAS, VDD and VSS and the probe node X are
 labelled on them.
@@ -101,7 +101,7 @@ def _interleave(first, second):
     return sequence
 
 
-def nmos_rows(sizes, m1_rows=4):
+def nmos_rows(sizes, m1_rows=3):
     """M1 in rows with one M0 finger at each row's centre, the sinks and the cascodes."""
     m1 = sizes.units("M1")
     m0 = sizes.units("M0")
@@ -134,7 +134,7 @@ def pmos_rows(sizes):
     tail = sizes.units("MPT")
     inputs = _interleave(sizes.units("MP1"), sizes.units("MP2"))
     half = len(tail) // 2
-    loads = sizes.units("MP7") + sizes.units("MPL1") + sizes.units("MPL2") + sizes.units("MP5")
+    loads = sizes.units("MP7") + _interleave(sizes.units("MPL1"), sizes.units("MPL2")) + sizes.units("MP5")
     return [
         (_framed(tail[:half] + inputs + tail[half:]), ["F1", "F2", "CS", "VDD"], ["X", "VX", "PB"]),
         (_framed(loads), ["G2", "D2", "PB", "VNC", "VDD"], ["D2", "PB"]),
