@@ -85,6 +85,100 @@ The signed-off cell ``guard_ring`` is a p+ ring around one ``sg13_lv_nmos`` of
 the substrate and the ring, so LVS of the cell shows that the ring ties what it
 encloses. Its area in the same run is 23.52 um2.
 
+rgc_source
+----------
+
+The regulated-cascode tail of every pair of the folding amplifier and of its dummy
+source. M1 is mirrored from IBIAS through M0 and runs in weak inversion, M2 cascodes it,
+and an error amplifier holds node X, the drain of M1, at the reference VX by driving the
+gate of M2. The amplifier is a folded cascode: PMOS inputs MP1 (gate X) and MP2 (gate VX)
+fold into NMOS cascodes MNC1 and MNC2 over the sinks MN1 and MN2, and a PMOS mirror
+MPL1/MPL2 loads them. Its output G2 sits about one Vgs of M2 above X, so the inputs are
+long enough to keep their drains below their sources by more than Vdsat at every corner
+(design review DR8). MN5, MP5, MP7 and MN7 bias the amplifier from IBIAS.
+
+In the block, the IBIAS ports of all tails are joined and fed with one current each, so
+the M0 fingers of all tails form one reference and the gates of every M1 are one net.
+
+.. image:: rgc_source.png
+   :alt: layout of rgc_source
+
+==========  =========  ==========================================================
+port        layer      function
+==========  =========  ==========================================================
+OUT         Metal3     tail current output, drain of M2
+VX          Metal3     reference for node X, a gate input
+IBIAS       Metal3     bias current input, 10 uA, gate and drain of M0
+VDD         Metal3     supply, and the n+ ring around the PMOS rows
+VSS         Metal3     ground, and the p+ ring around the cell
+X           Metal3     label only, for probing the drain of M1
+==========  =========  ==========================================================
+
+==========  ======================  ==================================
+device      W / L (um), fingers     role
+==========  ======================  ==================================
+M0          30 / 1.2, 3             reference diode, 10 uA
+M1          390 / 1.2, 39           current device, 13 times M0
+M2          20 / 0.25, 4            cascode
+MP1, MP2    48 / 0.5, 6             amplifier inputs
+MPT         32 / 1, 4               input tail
+MN1, MN2    80 / 1.2, 8             folding sinks
+MNC1, MNC2  16 / 0.5, 2             folding cascodes
+MPL1, MPL2  16 / 6, 2               load mirror
+MN5, MP5    20 / 1.2, 2 and 8 / 1   tail bias
+MP7, MN7    4 / 1 and 1 / 2         cascode bias VNC
+==========  ======================  ==================================
+
+The generator draws single-finger rows. M1 fills three rows with one finger of M0 at
+the centre of each, the sinks fill two rows in the pattern A B B A over its complement,
+and M2 stands between the cascodes in the row above. Every row ends in a dummy at each
+side. The NMOS rows sit inside a p+ ring, the PMOS rows inside an n+ ring in NWell, and
+Metal3 straps join the rows. Sizes are read from ``cells/rgc_source.spice``; a finger
+width off the 10 nm grid, a missing device or unequal sink counts raise
+``ParameterError``.
+
+Figures after extraction, from ``signoff run signoff/folder.toml`` on commit d014a73
+(``build/signoff/folder/spec/values.csv``). The rout bench sweeps the output from
+V(X) + 0.15 V to 1.0 V, and the step bench steps the gate of a 60/0.5 um pair device
+above the tail by 50 mV with 150 fF on the tail node.
+
+==============  ============  =============  ==============
+corner          rout (MOhm)   x_shift (mV)   overshoot (%)
+==============  ============  =============  ==============
+typical         4.31          0.14           4.73
+slow_cold       4.87          0.08           5.25
+slow_hot        3.12          0.27           4.61
+fast_cold       4.96          0.09           4.78
+fast_hot        2.88          0.28           4.12
+slow_fast_cold  4.92          0.08           5.19
+fast_slow_hot   3.13          0.27           4.16
+limit           at least 2    at most 10     at most 10
+==============  ============  =============  ==============
+
+The lowest output impedance lies at the low end of the sweep at every corner, where M2
+has 150 mV across it. Saturation margins (Vds - Vdsat in mV, magnitudes for the PMOS
+inputs) at that point, from ``signoff sim signoff/folder.toml rgc_op --schematic``:
+
+==============  ======  ======  ======  ======  ======  ======
+corner          M1      M2      MP1     MP2     X (V)   G2 (V)
+==============  ======  ======  ======  ======  ======  ======
+typical         55.5    -5.0    330.6   332.0   0.174   0.629
+slow_cold       95.7    22.4    471.5   476.2   0.189   0.724
+slow_hot        40.3    -42.7   247.0   255.2   0.194   0.663
+fast_cold       60.8    18.2    354.3   351.7   0.156   0.586
+fast_hot        4.7     -47.7   130.2   124.9   0.160   0.522
+slow_fast_cold  61.4    21.5    374.9   375.1   0.155   0.660
+fast_slow_hot   39.5    -47.9   227.5   230.8   0.195   0.587
+==============  ======  ======  ======  ======  ======  ======
+
+The amplifier inputs stay saturated by at least 125 mV. M2 is below the model's Vdsat
+at the low end of the sweep at typical and at the hot corners, because at 125 C even a
+weak-inversion device needs about 4 kT/q (137 mV) and its Vdsat reads 190 mV. The loop
+makes up for it there, and the rout figures above include that point. The tail current
+is 113 to 139 uA over the corners on the schematic (step bench), 124 uA at typical,
+because M1 sees a lower drain voltage than M0. The cell's area in the same run is
+5296.2 um2.
+
 Guard-ring check
 ----------------
 

@@ -16,3 +16,6 @@ development machine (8 cores visible to ``nproc``).
    * - 2026-12-20
      - ``make test``: unit tests, guard-ring check and ``signoff run signoff/folder.toml`` on four cells and one fault
      - 14.9 s
+   * - 2026-12-20
+     - ``signoff run signoff/folder.toml`` alone: five cells, the rout, step and 21 corner runs, one fault (commit d014a73)
+     - 28.7 s
