@@ -10,6 +10,7 @@ from . import kit as kits
 from . import schematic
 from .guard_ring import ringed_device
 from .kit import ParameterError
+from .resistor_string import ports as string_ports, resistor_string
 from .rgc_source import DEVICES, rgc_source
 from .source_pair import source_pair
 
@@ -65,8 +66,32 @@ def _size(sheet, instance):
     return (round(instance.params["w"] * 1e6, 4), round(instance.params["l"] * 1e6, 4), int(round(instance.params["ng"])))
 
 
+def _resistor_string(kit, layout, name, sheet):
+    resistors = sheet.models("rppd")
+    segments = [r for r in resistors if r.nets[0] != r.nets[1]]
+    if not segments:
+        raise schematic.SchematicError(f"{sheet.path}: no rppd segment")
+    for segment in segments:
+        for key in ("w", "l"):
+            if key not in segment.params:
+                raise schematic.SchematicError(f"{sheet.path}: {segment.name} gives no {key}")
+        if segment.params.get("m", 1) != 1 or segment.params.get("b", 0) != 0:
+            raise schematic.SchematicError(f"{sheet.path}: {segment.name} must have m=1 and b=0")
+    first = segments[0].params
+    for segment in segments[1:]:
+        if any(abs(segment.params[k] - first[k]) > 1e-12 * abs(first[k]) for k in ("w", "l")):
+            raise schematic.SchematicError(f"{sheet.path}: {segment.name} differs in size from {segments[0].name}; "
+                                           "every segment of the string must have the same w and l")
+    expected = string_ports(len(segments))
+    if sorted(sheet.pins) != sorted(expected):
+        raise schematic.SchematicError(f"{sheet.path}: {len(segments)} segments need the ports {' '.join(expected)}, "
+                                       f"not {' '.join(sheet.pins)}")
+    return resistor_string(kit, layout, round(first["w"] * 1e6, 4), round(first["l"] * 1e6, 4), len(segments), name=name)
+
+
 GENERATORS = {
     "rgc_source": _rgc_source,
+    "resistor_string": _resistor_string,
     "source_pair": _source_pair,
     "guard_ring": _guard_ring,
 }

@@ -65,8 +65,9 @@ def contacts(kit, cell, box):
 def poly_contact(kit, cell, x, y, poly_width):
     """One gate contact centred at (x, y) on a poly line `poly_width` wide, with its poly landing."""
     contact = kit.rule("Cnt_a")
-    side = snap(kit, max(poly_width, contact + 2 * kit.rule("Cnt_d")), up=True)
-    rect(kit, cell, "GatPoly.drawing", x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+    height = snap(kit, contact + 2 * kit.rule("Cnt_d"), up=True)
+    width = max(poly_width, height)
+    rect(kit, cell, "GatPoly.drawing", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
     rect(kit, cell, "Cont.drawing", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2)
 
 

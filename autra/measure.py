@@ -2,10 +2,13 @@
 
     python3 -m autra.measure rout [FOLDER]     rout_mohm, x_shift_mv and the low-end operating point
     python3 -m autra.measure step [FOLDER]     rgc_overshoot_pct
+    python3 -m autra.measure dc [FOLDER]       crossings, crossing and position errors, swing, supply current, tail headroom
+    python3 -m autra.measure ac [FOLDER]       bandwidth_mhz, the lowest over the crossings
 
 FOLDER defaults to $SIGNOFF_DIR. Any missing, empty or unreadable data exits with status 1.
 """
 
+import bisect
 import math
 import os
 import sys
@@ -137,6 +140,136 @@ def overshoot(times, currents, step_time, settle_fraction=0.1):
     }
 
 
+FOLD_OUTPUTS = ("v(outp)", "v(outn)")
+FOLD_TAPS = ("v(t1)", "v(t3)")
+FOLD_SUPPLIES = ("i(vdd)", "i(vrp)")
+FOLD_TAILS = (("v(xdut.tail0)", "v(xdut.xt0.x)"), ("v(xdut.tail1)", "v(xdut.xt1.x)"), ("v(xdut.fp)", "v(xdut.xtd.x)"))
+
+
+def zero_crossings(inputs, values):
+    """Places where `values` changes sign, interpolated linearly between samples.
+
+    Samples exactly at zero between opposite signs make one crossing, at the middle of their run.
+    A touch of zero that keeps the sign, or zeros at either end of the sweep, make none.
+    """
+    crossings = []
+    last = None
+    for index, value in enumerate(values):
+        if value == 0:
+            continue
+        if last is not None and (value > 0) != (values[last] > 0):
+            if index == last + 1:
+                share = values[last] / (values[last] - value)
+                crossings.append(inputs[last] + share * (inputs[index] - inputs[last]))
+            else:
+                crossings.append((inputs[last + 1] + inputs[index - 1]) / 2)
+        last = index
+    return crossings
+
+
+def _value_at(inputs, values, place):
+    index = min(max(bisect.bisect_left(inputs, place), 1), len(inputs) - 1)
+    share = (place - inputs[index - 1]) / (inputs[index] - inputs[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def fold(names, rows, sweep="v-sweep", outputs=FOLD_OUTPUTS, taps=FOLD_TAPS, supplies=FOLD_SUPPLIES,
+         tails=FOLD_TAILS):
+    """Figures of the folding amplifier from one dc sweep of VIN, whose first and last values are VREFN and VREFP.
+
+    Pair k compares VIN with taps[k]. With exactly one crossing for each pair they pair in order; otherwise
+    each pair takes the crossing nearest its tap, and a pair without any crossing counts the whole range.
+    """
+    wanted = (sweep, *outputs, *taps, *supplies, *(node for tail in tails for node in tail))
+    columns = {name: _column(names, name) for name in wanted}
+    if len(rows) < 3:
+        raise MeasureError(f"{len(rows)} points in the dc sweep; at least 3 are needed")
+    inputs = [row[columns[sweep]] for row in rows]
+    if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
+        raise MeasureError(f"{sweep} does not increase")
+
+    def values(name):
+        return [row[columns[name]] for row in rows]
+
+    low, high = inputs[0], inputs[-1]
+    span = high - low
+    positive, negative = values(outputs[0]), values(outputs[1])
+    difference = [p - n for p, n in zip(positive, negative)]
+    crossings = zero_crossings(inputs, difference)
+
+    # a crossing for each pair
+    tap_values = [values(tap) for tap in taps]
+
+    def tap_distance(k, crossing):
+        return abs(crossing - _value_at(inputs, tap_values[k], crossing))
+
+    if len(crossings) == len(taps):
+        chosen = list(crossings)
+    elif crossings:
+        chosen = [min(crossings, key=lambda crossing: tap_distance(k, crossing)) for k in range(len(taps))]
+    else:
+        chosen = [None] * len(taps)
+    tap_errors = [span if crossing is None else tap_distance(k, crossing) for k, crossing in enumerate(chosen)]
+    ideals = [low + (2 * k + 1) * span / (2 * len(taps)) for k in range(len(taps))]
+    position_errors = [span if crossing is None else abs(crossing - ideal) for crossing, ideal in zip(chosen, ideals)]
+
+    # peaks between crossings, end intervals included
+    peaks = [0.0] * (len(crossings) + 1)
+    for place, value in zip(inputs, difference):
+        interval = bisect.bisect_left(crossings, place)
+        peaks[interval] = max(peaks[interval], abs(value))
+
+    supply = [-sum(currents) for currents in zip(*(values(name) for name in supplies))]
+    headroom = min(t - x for tail, node in tails for t, x in zip(values(tail), values(node)))
+    return {
+        "crossings": len(crossings),
+        "crossing_error_mv": max(tap_errors) * 1e3,
+        "position_error_mv": max(position_errors) * 1e3,
+        "swing_mv": min(peaks) * 1e3,
+        "supply_current_ma": max(supply) * 1e3,
+        "tail_headroom_mv": headroom * 1e3,
+    }
+
+
+def bandwidth(blocks, output="vd"):
+    """The lowest -3 dB frequency over the ac runs, one run at each crossing.
+
+    Each run is judged against its gain at its lowest frequency, and the -3 dB point is interpolated
+    linearly in log frequency. A run that rises more than 3 dB before it falls (the fold at T2 does,
+    toward 1.2 GHz), or that never falls 3 dB, is rejected rather than given a figure.
+    """
+    if not blocks:
+        raise MeasureError("no ac runs")
+    cutoffs = []
+    for number, (names, rows) in enumerate(blocks, 1):
+        frequency = _column(names, "frequency")
+        if names.count(output) != 2:
+            raise MeasureError(f"ac run {number} has no complex {output}")
+        if len(rows) < 3:
+            raise MeasureError(f"ac run {number} has {len(rows)} frequencies; at least 3 are needed")
+        frequencies = [row[frequency] for row in rows]
+        if frequencies[0] <= 0 or any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+            raise MeasureError(f"ac run {number}: the frequency does not increase from above 0 Hz")
+        first = names.index(output)
+        magnitudes = [math.hypot(row[first], row[first + 1]) for row in rows]
+        reference = magnitudes[0]
+        if reference <= 0:
+            raise MeasureError(f"ac run {number}: no gain at {frequencies[0]:g} Hz")
+
+        target = reference / math.sqrt(2)
+        index = next((position for position, magnitude in enumerate(magnitudes) if magnitude <= target), len(rows))
+        peak = max(magnitudes[:index])
+        if peak > reference * math.sqrt(2):
+            rise = 20 * math.log10(peak / reference)
+            raise MeasureError(f"ac run {number}: the gain rises {rise:.1f} dB above its level at {frequencies[0]:g} Hz")
+        if index == len(rows):
+            raise MeasureError(f"ac run {number}: the gain never falls 3 dB up to {frequencies[-1]:g} Hz")
+        share = (magnitudes[index - 1] - target) / (magnitudes[index - 1] - magnitudes[index])
+        low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+        cutoffs.append(math.exp(low + share * (high - low)))
+    return {"bandwidth_mhz": min(cutoffs) / 1e6, "crossings_used": len(blocks)}
+
+
 def _rout_command(folder):
     figures = rout(read_wrdata(folder / "rout_op.dat"), read_wrdata(folder / "rout_ac.dat"))
     return {key: value for key, value in figures.items() if key != "points"}
@@ -155,7 +288,26 @@ def _step_command(folder):
     return overshoot([row[time_column] for row in rows], [row[current] for row in rows], STEP_TIME)
 
 
-COMMANDS = {"rout": _rout_command, "step": _step_command}
+def _dc_command(folder):
+    blocks = read_wrdata(folder / "dc.dat")
+    if len(blocks) != 1:
+        raise MeasureError(f"dc.dat holds {len(blocks)} runs, expected 1")
+    return fold(*blocks[0])
+
+
+def _ac_command(folder):
+    crossings = read_wrdata(folder / "crossings.dat")
+    if len(crossings) != 1:
+        raise MeasureError(f"crossings.dat holds {len(crossings)} lists, expected 1")
+    names, rows = crossings[0]
+    _column(names, "vin")
+    blocks = read_wrdata(folder / "ac.dat")
+    if len(blocks) != len(rows):
+        raise MeasureError(f"{len(rows)} crossings but {len(blocks)} ac runs")
+    return bandwidth(blocks)
+
+
+COMMANDS = {"rout": _rout_command, "step": _step_command, "dc": _dc_command, "ac": _ac_command}
 
 
 def main(argv=None):

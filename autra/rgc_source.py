@@ -36,10 +36,12 @@ DEVICES = {
     "MP5": (PMOS, "PB", "VDD", "PB"),
     "MP7": (PMOS, "PB", "VDD", "VNC"),
     "MN7": (NMOS, "VNC", "VSS", "VNC"),
+    "MCC": (NMOS, "G2", "VSS", "VSS"),
 }
 
 RING_WIDTH = 0.6
 RING_SPACE = 1.0
+TAP = 0.6
 
 
 class Sizes:
@@ -121,7 +123,7 @@ def nmos_rows(sizes, m1_rows=3):
     half = len(mn5) // 2
     sinks = [upper + mn5[:half], mn5[half:] + lower]
 
-    cascodes = sizes.units("MN7") + _interleave(sizes.units("MNC1"), sizes.units("MNC2"))
+    cascodes = sizes.units("MN7") + _interleave(sizes.units("MNC1"), sizes.units("MNC2")) + sizes.units("MCC")
     middle = len(cascodes) // 2 + 1
     cascodes = cascodes[:middle] + sizes.units("M2") + cascodes[middle:]
     rows = [(_framed(units), ["X", "IBIAS", "VSS"], ["IBIAS"]) for units in mirrors]
@@ -148,9 +150,15 @@ def rgc_source(kit, layout, sizes, name="rgc_source"):
     block = Block(kit, layout, cell)
     nmos = nmos_rows(sizes)
     pmos = pmos_rows(sizes)
+    # a substrate tap between every second pair of nmos rows keeps each device within LU.b of a tie
+    bars = []
     for index, (units, sd_nets, gate_nets) in enumerate(nmos):
-        block.add_row(units, sd_nets, gate_nets, space_below=0.0 if index == 0 else PITCH - TRACK)
-    well_gap = RING_SPACE + RING_WIDTH + 2 * implant_margin(kit, "n") + RING_SPACE
+        space = 0.0 if index == 0 else PITCH - TRACK
+        if index and index % 2 == 0:
+            space = TAP + 2 * PITCH
+            bars.append(index)
+        block.add_row(units, sd_nets, gate_nets, space_below=space)
+    well_gap = TAP + PITCH + RING_SPACE + RING_WIDTH + 2 * implant_margin(kit, "n") + RING_SPACE
     for index, (units, sd_nets, gate_nets) in enumerate(pmos):
         block.add_row(units, sd_nets, gate_nets, space_below=well_gap if index == 0 else PITCH - TRACK)
     block.place()
@@ -176,6 +184,9 @@ def rgc_source(kit, layout, sizes, name="rgc_source"):
     well = n_outer.enlarged(implant_margin(kit, "n"), implant_margin(kit, "n"))
     p_inner = (content + well).enlarged(RING_SPACE, RING_SPACE)
     p_outer = add_ring(kit, cell, p_inner, "VSS", "p", RING_WIDTH, label_side="bottom")
+    for index in bars:
+        _tap_bar(kit, cell, p_inner, (block.rows[index - 1].top + block.rows[index].bottom) / 2)
+    _tap_bar(kit, cell, p_inner, block.rows[len(nmos) - 1].top + PITCH + TAP / 2)
 
     # supplies: straps onto their rings
     vss_x = centre + slots["VSS"] * STRAP_PITCH
@@ -189,3 +200,16 @@ def rgc_source(kit, layout, sizes, name="rgc_source"):
         box = db.DBox(x - RING_WIDTH / 2, y - RING_WIDTH / 2, x + RING_WIDTH / 2, y + RING_WIDTH / 2)
         draw.via_stack(kit, cell, "Metal1", "Metal3", box)
     return cell
+
+
+def _tap_bar(kit, cell, inner, y):
+    """A p+ tap across the ring at height `y`, joined to the ring by Metal1."""
+    gap = 2 * kit.rule("Act_b")
+    activ = db.DBox(inner.left + gap, y - TAP / 2, inner.right - gap, y + TAP / 2)
+    draw.rect(kit, cell, "Activ.drawing", activ.left, activ.bottom, activ.right, activ.top)
+    # the implant runs into the ring's, because a gap narrower than pSD.b is not allowed
+    margin = implant_margin(kit, "p")
+    draw.rect(kit, cell, "pSD.drawing", inner.left, activ.bottom - margin, inner.right, activ.top + margin)
+    draw.rect(kit, cell, "Metal1.drawing", inner.left, activ.bottom, inner.right, activ.top)
+    inset = kit.rule("Cnt_c")
+    draw.contacts(kit, cell, activ.enlarged(-inset, -inset))

@@ -17,6 +17,8 @@ XMNC1 G2 VNC F1 VSS sg13_lv_nmos w=16u l=0.5u ng=2 m=1
 XMNC2 D2 VNC F2 VSS sg13_lv_nmos w=16u l=0.5u ng=2 m=1
 XMPL1 G2 D2 VDD VDD sg13_lv_pmos w=16u l=6u ng=2 m=1
 XMPL2 D2 D2 VDD VDD sg13_lv_pmos w=16u l=6u ng=2 m=1
+* compensation: gate capacitance on G2, which keeps the loop well damped
+XMCC VSS G2 VSS VSS sg13_lv_nmos w=4u l=1.6u ng=1 m=1
 * amplifier bias
 XMN5 PB IBIAS VSS VSS sg13_lv_nmos w=20u l=1.2u ng=2 m=1
 XMP5 PB PB VDD VDD sg13_lv_pmos w=8u l=1u ng=1 m=1

@@ -1,0 +1,38 @@
+* R-string folding amplifier, two pairs (first sizing of the plan)
+
+.subckt folder VDD VSS VIN VREFP VREFN IBIAS OUTP OUTN T1 T2 T3
+* string
+XS VREFP VREFN T1 T2 T3 VSS resistor_string
+
+* pairs; the VIN-side drain of the even pair goes to FN, that of the odd pair to FP
+XP0 FN FP VIN T1 TAIL0 VSS source_pair
+XP1 FP FN VIN T3 TAIL1 VSS source_pair
+
+* tails, and the dummy source that sinks one tail current from FP
+XT0 TAIL0 VX TB VDD VSS rgc_source
+XT1 TAIL1 VX TB VDD VSS rgc_source
+XTD FP VX TB VDD VSS rgc_source
+
+* folding-node sources, common-gate readout and loads
+XMBP FP VBP VDD VDD sg13_lv_pmos w=80u l=0.6u ng=8 m=1
+XMBN FN VBP VDD VDD sg13_lv_pmos w=80u l=0.6u ng=8 m=1
+XMCP OUTP VCASP FP VDD sg13_lv_pmos w=40u l=0.15u ng=8 m=1
+XMCN OUTN VCASP FN VDD sg13_lv_pmos w=40u l=0.15u ng=8 m=1
+XRLP OUTP VSS VSS rppd w=2u l=12u m=1 b=0
+XRLN OUTN VSS VSS rppd w=2u l=12u m=1 b=0
+
+* replica of MC from VDD through rppd, which sets the gate of MC
+XRREP VDD RS VSS rppd w=1u l=27u m=1 b=0
+XMCR VCASP VCASP RS VDD sg13_lv_pmos w=5u l=0.15u ng=1 m=1
+XMNR VCASP IBIAS VSS VSS sg13_lv_nmos w=31.2u l=4u ng=4 m=1
+
+* bias from IBIAS
+XMNB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=4u ng=1 m=1
+XMNB1 PBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=4u ng=1 m=1
+XMPB0 PBIAS PBIAS VDD VDD sg13_lv_pmos w=8u l=4u ng=1 m=1
+XMPB1 TB PBIAS VDD VDD sg13_lv_pmos w=24u l=4u ng=3 m=1
+XMPB2 VX PBIAS VDD VDD sg13_lv_pmos w=8u l=4u ng=1 m=1
+XRX VX VSS VSS rppd w=0.5u l=32u m=1 b=0
+XMNB2 VBP IBIAS VSS VSS sg13_lv_nmos w=30u l=4u ng=3 m=1
+XMBR VBP VBP VDD VDD sg13_lv_pmos w=5u l=0.6u ng=1 m=1
+.ends

@@ -1,0 +1,183 @@
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from autra import measure
+
+from conftest import CASES, ROOT
+
+DC = CASES / "dc"
+LARGEST_PEAK = ROOT / "tests" / "faults" / "swing_largest_peak.patch"
+
+
+def figures_of(case, module=measure):
+    (names, rows), = module.read_wrdata(DC / case / "dc.dat")
+    return module.fold(names, rows)
+
+
+def run_measure(*arguments, signoff_dir=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    return subprocess.run([sys.executable, "-m", "autra.measure", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def printed(run):
+    figures = {}
+    for line in run.stdout.splitlines():
+        name, equals, value = line.split()
+        assert equals == "="
+        figures[name] = float(value)
+    return figures
+
+
+# zero crossings
+
+@pytest.mark.parametrize("values, crossings", [
+    ([-1.0, 3.0, 4.0, 5.0], [0.25]),
+    ([-1.0, 0.0, 1.0, 2.0], [1.0]),
+    ([1.0, 0.0, 0.0, -1.0], [1.5]),
+    ([1.0, 0.0, 1.0, 2.0], []),
+    ([-1.0, 0.0, 0.0, -2.0], []),
+    ([0.0, 1.0, -1.0, 0.0], [1.5]),
+    ([0.0, 0.0, 0.0, 0.0], []),
+    ([-2.0, 2.0, -2.0, 2.0], [0.5, 1.5, 2.5]),
+])
+def test_zero_crossings(values, crossings):
+    assert measure.zero_crossings([0.0, 1.0, 2.0, 3.0], values) == pytest.approx(crossings)
+
+
+# figures
+
+def test_nominal_sweep():
+    figures = figures_of("nominal")
+    assert figures["crossings"] == 2
+    assert figures["crossing_error_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["position_error_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["swing_mv"] == pytest.approx(130)
+    assert figures["supply_current_ma"] == pytest.approx(0.9)
+    assert figures["tail_headroom_mv"] == pytest.approx(310)
+
+
+@pytest.mark.parametrize("case, name, value, limit", [
+    ("crossing_below_limit", "crossing_error_mv", 3.99, 4),
+    ("crossing_above_limit", "crossing_error_mv", 4.01, 4),
+    ("position_below_limit", "position_error_mv", 3.99, 4),
+    ("position_above_limit", "position_error_mv", 4.01, 4),
+    ("swing_below_limit", "swing_mv", 99.9, 100),
+    ("swing_above_limit", "swing_mv", 100.1, 100),
+    ("supply_below_limit", "supply_current_ma", 1.499, 1.5),
+    ("supply_above_limit", "supply_current_ma", 1.501, 1.5),
+    ("headroom_below_limit", "tail_headroom_mv", 149.9, 150),
+    ("headroom_above_limit", "tail_headroom_mv", 150.1, 150),
+])
+def test_figure_either_side_of_limit(case, name, value, limit):
+    figures = figures_of(case)
+    assert figures[name] == pytest.approx(value, abs=1e-5)
+    assert (figures[name] > limit) == (value > limit)
+    assert figures["crossings"] == 2
+
+
+def test_position_is_not_tap_error():
+    figures = figures_of("position_above_limit")
+    assert figures["crossing_error_mv"] == pytest.approx(0.01, abs=1e-5)
+
+
+def test_dummy_tail_counts():
+    assert figures_of("headroom_dummy")["tail_headroom_mv"] == pytest.approx(140)
+
+
+@pytest.mark.parametrize("case", ["swing_low_first", "swing_low_middle", "swing_low_last"])
+def test_swing_takes_smallest_peak(case):
+    assert figures_of(case)["swing_mv"] == pytest.approx(110)
+
+
+@pytest.mark.parametrize("case", ["errors_first", "errors_last"])
+def test_errors_take_worst_pair(case):
+    # the worse tap error and the worse position error sit on different pairs, swapped between the cases,
+    # and the taps drift 2 mV over the sweep so that they must be read at the crossings
+    figures = figures_of(case)
+    assert figures["crossing_error_mv"] == pytest.approx(3.0, abs=1e-5)
+    assert figures["position_error_mv"] == pytest.approx(2.5, abs=1e-5)
+
+
+@pytest.mark.parametrize("case, crossings, crossing_error, position_error, swing", [
+    ("no_crossing", 0, 540, 540, 300),
+    ("one_crossing", 1, 255, 255, 120),
+    ("nominal", 2, 0, 0, 130),
+    ("three_crossings", 3, 2.5, 3.0, 60),
+])
+def test_other_counts_of_crossings(case, crossings, crossing_error, position_error, swing):
+    # one crossing at 0.99 V serves both taps; of three, each tap takes its nearest
+    figures = figures_of(case)
+    assert figures["crossings"] == crossings
+    assert figures["crossing_error_mv"] == pytest.approx(crossing_error, abs=1e-5)
+    assert figures["position_error_mv"] == pytest.approx(position_error, abs=1e-5)
+    assert figures["swing_mv"] == pytest.approx(swing)
+
+
+# command line
+
+def test_cli_prints_figures():
+    run = run_measure("dc", str(DC / "nominal"))
+    assert run.returncode == 0, run.stderr
+    assert "crossings = 2\n" in run.stdout
+    assert printed(run) == pytest.approx({"crossings": 2, "crossing_error_mv": 0, "position_error_mv": 0,
+                                          "swing_mv": 130, "supply_current_ma": 0.9, "tail_headroom_mv": 310},
+                                         abs=1e-4)
+
+
+def test_cli_reads_signoff_dir():
+    run = run_measure("dc", signoff_dir=DC / "swing_below_limit")
+    assert run.returncode == 0, run.stderr
+    assert "swing_mv = 99.9\n" in run.stdout
+
+
+@pytest.mark.parametrize("case, message", [
+    ("empty", "no data"),
+    ("truncated", ":57: unreadable line"),
+    ("no_dummy_x", r"no vector v\(xdut.xtd.x\)"),
+    ("two_points", "2 points in the dc sweep"),
+    ("reversed", "v-sweep does not increase"),
+    ("two_runs", "holds 2 runs"),
+])
+def test_cli_rejects_data(case, message):
+    run = run_measure("dc", str(DC / case))
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert re.search(message, run.stderr), run.stderr
+
+
+def test_cli_missing_file(tmp_path):
+    run = run_measure("dc", str(tmp_path))
+    assert run.returncode == 1
+    assert "dc.dat: no such file" in run.stderr
+    assert run.stdout == ""
+
+
+# planted bug
+
+def test_swing_cases_catch_largest_peak(tmp_path):
+    assert LARGEST_PEAK.read_text().startswith("Deliberate test bug")
+    patch = shutil.which("patch")
+    if patch is None:
+        pytest.fail("patch is not on the path")
+    copy = tmp_path / "autra" / "measure.py"
+    copy.parent.mkdir()
+    shutil.copy(ROOT / "autra" / "measure.py", copy)
+    run = subprocess.run([patch, "-p1", "-i", str(LARGEST_PEAK)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    spec = importlib.util.spec_from_file_location("measure_largest_peak", copy)
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+    for case in ("swing_low_first", "swing_low_middle", "swing_low_last"):
+        assert figures_of(case, patched)["swing_mv"] == pytest.approx(150)
+    assert figures_of("swing_below_limit", patched)["swing_mv"] > 100
