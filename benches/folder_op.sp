@@ -1,4 +1,4 @@
-* folder_op: operating point of the folding amplifier at both ends of the input range
+* folder_op: bias currents, the readout at VIN = VREFP and the folding-node range of the folding amplifier
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -29,5 +29,9 @@ let mb_gds_us = 1e6 * @n.xdut.xmbp.nsg13_lv_pmos[gds]
 let mc_gm_us = 1e6 * @n.xdut.xmcp.nsg13_lv_pmos[gm]
 let top_vds_mv = 1e3 * @n.xdut.xp1.xma.nsg13_lv_nmos[vds]
 print fp_top_v fn_top_v mb_vds_mv mb_vdsat_mv mb_gds_us mc_gm_us top_vds_mv
+dc VIN 0.6 1.14 1m
+let fold_low_v = min(vecmin(v(xdut.fp)), vecmin(v(xdut.fn)))
+let fold_high_v = max(vecmax(v(xdut.fp)), vecmax(v(xdut.fn)))
+print fold_low_v fold_high_v
 .endc
 .end

@@ -1,0 +1,23 @@
+* dc_meas: the dc bench at typical, with ngspice's own measures of the same sweep
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.temp 27
+.param vdd=1.2
+.include cells.sp
+.include bench_body.sp
+
+.control
+set wr_vecnames
+set wr_singlescale
+dc VIN 0.6 1.14 0.5m
+wrdata dc.dat v(outp) v(outn) v(t1) v(t2) v(t3) i(vdd) i(vrp) v(xdut.tail0) v(xdut.tail1) v(xdut.fp) v(xdut.xt0.x) v(xdut.xt1.x) v(xdut.xtd.x)
+let vd = v(outp) - v(outn)
+let magnitude = abs(vd)
+meas dc first when vd=0 cross=1
+meas dc second when vd=0 cross=2
+meas dc low_peak max magnitude from=0.6 to=first
+meas dc middle_peak max magnitude from=first to=second
+meas dc high_peak max magnitude from=second to=1.14
+.endc
+.end

@@ -1,0 +1,57 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from autra import measure
+
+from conftest import CASES, ROOT
+
+CELLS = ["resistor_string", "source_pair", "rgc_source", "folder"]
+
+
+def simulate(folder, deck, bench):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on the path")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    (folder / "cells.sp").write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
+    body = (ROOT / "benches" / bench).read_text().split(".control")[0].splitlines()[1:]
+    (folder / "bench_body.sp").write_text("\n".join(body) + "\n")
+    shutil.copy(CASES / "folder_second" / deck, folder)
+    run = subprocess.run([ngspice, "-b", deck], cwd=folder, capture_output=True, text=True,
+                         env={**os.environ, "PDK": "ihp-sg13g2"})
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    found = dict(re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", run.stdout, re.MULTILINE))
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_crossings_and_swing_against_ngspice_measures(tmp_path):
+    measured = simulate(tmp_path, "dc_meas.sp", "dc.sp")
+    (names, rows), = measure.read_wrdata(tmp_path / "dc.dat")
+    figures = measure.fold(names, rows)
+    assert figures["crossings"] == 2
+
+    # crossings: autra's linear interpolation against ngspice's meas when, on the same sweep
+    taps = (rows[0][names.index("v(t1)")], rows[0][names.index("v(t3)")])
+    errors = [abs(measured["first"] - taps[0]), abs(measured["second"] - taps[1])]
+    assert figures["crossing_error_mv"] == pytest.approx(1e3 * max(errors), abs=0.05)
+
+    # swing: the smallest of ngspice's maxima of |OUTP - OUTN| in the three intervals, within 1 mV
+    peaks = [measured["low_peak"], measured["middle_peak"], measured["high_peak"]]
+    assert figures["swing_mv"] == pytest.approx(1e3 * min(peaks), abs=1.0)
+    print(f"crossing error {figures['crossing_error_mv']:.4f} mV, swing {figures['swing_mv']:.2f} mV "
+          f"against {1e3 * min(peaks):.2f} mV")
+
+
+def test_bandwidth_against_ngspice_measure(tmp_path):
+    measured = simulate(tmp_path, "ac_meas.sp", "ac.sp")
+    figures = measure.bandwidth(measure.read_wrdata(tmp_path / "ac.dat"))
+    lowest = min(measured["first_edge"], measured["second_edge"])
+    print(f"bandwidth {figures['bandwidth_mhz']:.1f} MHz against {lowest / 1e6:.1f} MHz")
+    assert figures["bandwidth_mhz"] == pytest.approx(lowest / 1e6, rel=0.02)
