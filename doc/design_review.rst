@@ -19,7 +19,7 @@ exist yet, the row says so.
      - The ac bench placed VIN at T2, where the two pairs' currents cancel, so the response has no -3 dB point and every ac run is void.
      - blocks sign-off
      - The ac run finds each crossing with a DC sweep in the same ngspice run and places VIN there.
-     - Not covered yet: the ac bench and its unit case with a rising response are not built.
+     - ``benches/ac.sp`` finds both crossings with a dc sweep and runs the ac analysis there, never at T2; it ran at every corner on the schematic (``doc/sizing.rst``). ``autra/measure.py`` rejects a response that rises more than 3 dB or never falls 3 dB (``tests/test_ac_measure.py``), and its figure agrees with ngspice's own -3 dB measure within 2 % at typical (``tests/test_folder_second.py``).
    * - DR2
      - Without the dummy source the output never crosses zero, every mismatch sample gives the same crossing error, and a void run is no catch.
      - blocks sign-off
@@ -29,22 +29,22 @@ exist yet, the row says so.
      - The dummy's cascode drain on OUTP lowered the bandwidth to 513 to 577 MHz at the slow hot corners.
      - breaks bandwidth
      - The current-mode readout moves the pair drains and the dummy onto the folding nodes.
-     - Not covered yet: needs the ac bench after extraction at slow_hot and fast_slow_hot.
+     - The ac bench at every corner on the schematic: 536 MHz at slow_hot and fast_slow_hot, so the row is open. Not covered after extraction yet: the folder has no layout.
    * - DR4
      - crossing_error was simulated at the typical corner only and reached about 5.1 mV at slow_hot unseen.
      - hides a binding row
      - The locked row lists all seven corners.
-     - The locked specification table lists the seven corners; the dc bench is not built yet.
+     - The locked row lists the seven corners, and ``signoff run`` simulates it on 30 samples at each of them (on the folder's schematic until it is laid out); the figures per corner are in ``doc/sizing.rst``.
    * - DR5
      - The swing formula held only at the ends, and the end-interval peak fell to 75 mV with the top pair in triode.
      - breaks swing
      - Corrected formulas, the readout, all corners in every trial, and a second method for the swing figure.
-     - Not covered yet: the dc bench, its unequal-peak cases and the largest-peak patch are not built.
+     - The dc bench at every corner on the schematic (smallest swing 107.1 mV at fast_hot, ``doc/sizing.rst``). ``tests/test_dc_measure.py`` holds unequal peaks in both orders, and the fault swing_largest_peak (a patch that takes the largest peak) is caught by those tests in ``signoff run``. The swing agrees with ngspice's max measures in each interval within 1 mV at typical (``tests/test_folder_second.py``).
    * - DR6
      - Body effect left the pair 0 tail at 0.239 V at slow_cold, below what the cascode needs.
      - breaks rgc_rout
      - The input range moves up and a headroom row holds the tail voltage.
-     - Not covered yet: tail_headroom_mv comes with the dc bench.
+     - tail_headroom_mv (at least 150 mV) from the dc bench at every corner on the schematic: 137.8 mV at slow_cold with the first sizing, so the row is on the pending list.
    * - DR7
      - M1 in moderate inversion had Vdsat above VX, and the RGC gave 0.17 to 0.56 MOhm.
      - breaks rgc_rout
@@ -59,7 +59,7 @@ exist yet, the row says so.
      - The offset budget left out the amplifier offset and the far pair's end effect, and took the worse of two crossings as one.
      - breaks crossing_error
      - Weak-inversion pairs behind the readout, the amplifier term budgeted, the statistic taken as 3.1 sigma.
-     - Not covered yet: the 30-sample dc runs come with the dc bench.
+     - The dc bench on 30 samples at every corner, on the schematic: mean plus 3 sigma reaches 10.05 mV at fast_hot with the first sizing, so the row is open for the sizing study. The amplifier's and the far pair's terms are not yet budgeted one by one.
    * - DR10
      - At a crossing the balanced pair splits a tail disturbance equally, so the differential ac response cannot show a badly damped RGC.
      - weakens a check
@@ -69,24 +69,42 @@ exist yet, the row says so.
      - With a fixed cascode gate the folding node moved from 0.885 V to 1.07 V, and the top pair took back 15 % of its tail at fast_hot.
      - breaks swing
      - The stack is one inequality per corner, S is 270 mV, VREFP is 1.14 V, and the replica bias holds the folding node.
-     - Not covered yet: the dc bench with the top pair's Vds printed.
+     - The dc bench at every corner on the schematic, and the folder_op bench, which prints the top pair's VIN-side Vds at VIN = VREFP: at least 127 mV (fast_slow_hot); the folding nodes stay between 0.93 and 1.03 V (``doc/sizing.rst``). Not covered after extraction yet: the folder has no layout.
    * - DR12
      - MB had too little Vds at the slow corners, and its conductance took half the signal at slow_hot.
      - breaks swing
      - A replica of MC from VDD through rppd sets MC's gate, so MB sees the same drop at every corner.
-     - Not covered yet: the operating-point table of MB comes with the folder schematic.
+     - The folder_op bench prints MB's Vds, Vdsat and gds and MC's gm at every corner (``doc/sizing.rst``). The replica holds MB's Vds at 200 to 270 mV, but with the first sizing MB's Vdsat is 231 to 319 mV, so MB is not saturated and its gds is 16 to 29 % of MC's gm. The fault is still open for the sizing study.
    * - DR13
      - The offset budget left out MC, whose mismatch moves the crossing 0.49 mV per mV, and was taken at typical only.
      - breaks crossing_error
      - Every term budgeted at every corner from simulated sensitivities.
-     - Not covered yet: the 30-sample dc runs at every corner.
+     - The dc bench on 30 samples at every corner on the schematic, slow_hot 8.32 mV and fast_slow_hot 8.34 mV (``doc/sizing.rst``); open for the sizing study.
    * - DR14
      - VX reaches 0.191 V at the hot wcs corners, so a tail needs about 0.29 V, but the headroom row and the rout bench started at 0.25 V.
      - weakens a check
      - tail_headroom_mv of at least 150 mV, and the rout bench starts at V(X) + 0.15 V read in the same run.
-     - The rout bench starts at V(X) + 0.15 V read in the same run and prints x_low_v and vds2_low_v at the low end (slow_hot: X at 0.194 V, rout 3.12 MOhm; fast_slow_hot: X at 0.195 V, rout 3.13 MOhm, after extraction). tail_headroom_mv is not covered yet: it comes with the dc bench.
+     - The rout bench starts at V(X) + 0.15 V read in the same run and prints x_low_v and vds2_low_v at the low end (slow_hot: X at 0.194 V, rout 3.12 MOhm; fast_slow_hot: X at 0.195 V, rout 3.13 MOhm, after extraction). tail_headroom_mv is measured by the dc bench on the schematic (137.8 mV at slow_cold, on the pending list).
 
 Not examined in either round: delete_guard_ring, the 1.08 V stretch rows and the CI
 time. delete_guard_ring is covered by the project's guard-ring check: ``signoff run
 signoff/folder.toml`` reports it caught, with the check printing that the pair's devices
 lie outside any closed p+ ring.
+
+A second reading of the plan, by a person and without simulation, gave one more case,
+which the project keeps as its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2.1
+     - A tail sized in the folder's own schematic could differ from the rgc_source that the rout and step benches measure, and LVS would pass on both, so a folder could ship with a tail that no bench measured.
+     - hides a binding row
+     - ``cells/folder.spice`` holds no tail devices: its two tails and the dummy are instances of the subcircuit rgc_source from ``cells/rgc_source.spice``, the one file that the rout, step and zout benches and signoff's LVS of rgc_source read. A sizing study changes the tail in that file. A fault that needs one different tail uses a renamed copy of the subcircuit.
+     - ``signoff run`` builds the folder's netlist from the cells' own schematics (its run folders hold one rgc_source); shrink_tail is not built yet.
