@@ -143,7 +143,8 @@ def overshoot(times, currents, step_time, settle_fraction=0.1):
 FOLD_OUTPUTS = ("v(outp)", "v(outn)")
 FOLD_TAPS = ("v(t1)", "v(t3)")
 FOLD_SUPPLIES = ("i(vdd)", "i(vrp)")
-FOLD_TAILS = (("v(xdut.tail0)", "v(xdut.xt0.x)"), ("v(xdut.tail1)", "v(xdut.xt1.x)"), ("v(xdut.fp)", "v(xdut.xtd.x)"))
+# the dummy source sits on FP, far above its node X, and its probe would void the run of a fault that drops it
+FOLD_TAILS = (("v(xdut.tail0)", "v(xdut.xt0.x)"), ("v(xdut.tail1)", "v(xdut.xt1.x)"))
 
 
 def zero_crossings(inputs, values):

@@ -18,7 +18,8 @@ let tail0_ua = 1e6 * @n.xdut.xt0.xm1.nsg13_lv_nmos[ids]
 let mb_ua = 1e6 * abs(@n.xdut.xmbp.nsg13_lv_pmos[ids])
 let mc_ua = 1e6 * abs(@n.xdut.xmcp.nsg13_lv_pmos[ids])
 let rep_ua = 1e6 * abs(@n.xdut.xmcr.nsg13_lv_pmos[ids])
-print vx_v tb_v tail0_ua mb_ua mc_ua rep_ua
+let dummy_headroom_mv = 1e3 * (v(xdut.fp) - v(xdut.xtd.x))
+print vx_v tb_v tail0_ua mb_ua mc_ua rep_ua dummy_headroom_mv
 alter VIN dc = 1.14
 op
 let fp_top_v = v(xdut.fp)

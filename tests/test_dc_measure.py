@@ -90,8 +90,8 @@ def test_position_is_not_tap_error():
     assert figures["crossing_error_mv"] == pytest.approx(0.01, abs=1e-5)
 
 
-def test_dummy_tail_counts():
-    assert figures_of("headroom_dummy")["tail_headroom_mv"] == pytest.approx(140)
+def test_second_tail_counts():
+    assert figures_of("headroom_second_tail")["tail_headroom_mv"] == pytest.approx(140)
 
 
 @pytest.mark.parametrize("case", ["swing_low_first", "swing_low_middle", "swing_low_last"])
@@ -143,7 +143,7 @@ def test_cli_reads_signoff_dir():
 @pytest.mark.parametrize("case, message", [
     ("empty", "no data"),
     ("truncated", ":57: unreadable line"),
-    ("no_dummy_x", r"no vector v\(xdut.xtd.x\)"),
+    ("no_second_x", r"no vector v\(xdut.xt1.x\)"),
     ("two_points", "2 points in the dc sweep"),
     ("reversed", "v-sweep does not increase"),
     ("two_runs", "holds 2 runs"),

@@ -18,7 +18,7 @@ SLOPE = 5.0
 COMMON = 0.2
 X = 0.17
 NAMES = ["v-sweep", "v(outp)", "v(outn)", "v(t1)", "v(t2)", "v(t3)", "i(vdd)", "i(vrp)", "v(xdut.tail0)",
-         "v(xdut.tail1)", "v(xdut.fp)", "v(xdut.xt0.x)", "v(xdut.xt1.x)", "v(xdut.xtd.x)"]
+         "v(xdut.tail1)", "v(xdut.xt0.x)", "v(xdut.xt1.x)"]
 
 
 def header(names):
@@ -45,10 +45,10 @@ def difference(vin, crossings, peaks, dips):
 
 
 def sweep(crossings=(T1, T3), peaks=(0.13, 0.15, 0.13), dips=(), taps=(T1, T3), drift=0.0, supply_ma=0.9,
-          headroom_mv=(310, 330, 550), step=10e-3):
+          headroom_mv=(310, 330), step=10e-3):
     """Rows of one sweep. The taps hold their values at the crossings and drift by `drift` volts over the sweep
-    around them, the supply current peaks at `supply_ma` at VIN = 0.9 V, and the lowest V(tail) - V(X) of tail 0,
-    tail 1 and the dummy are `headroom_mv`."""
+    around them, the supply current peaks at `supply_ma` at VIN = 0.9 V, and the lowest V(tail) - V(X) of tail 0
+    and tail 1 are `headroom_mv`."""
     count = round((VREFP - VREFN) / step)
     rows = []
     for index in range(count + 1):
@@ -60,9 +60,8 @@ def sweep(crossings=(T1, T3), peaks=(0.13, 0.15, 0.13), dips=(), taps=(T1, T3), 
         total = supply_ma * 1e-3 - 0.05e-3 * ((vin - 0.9) / 0.27) ** 2
         tail0 = max(vin, T1) - (T1 - X - headroom_mv[0] * 1e-3)
         tail1 = max(vin, T3) - (T3 - X - headroom_mv[1] * 1e-3)
-        dummy = X + headroom_mv[2] * 1e-3 + 0.01 * (vin - VREFN)
         rows.append([vin, COMMON + output / 2, COMMON - output / 2, t1, (t1 + t3) / 2, t3, -(total - string), -string,
-                     tail0, tail1, dummy, X, X, X])
+                     tail0, tail1, X, X])
     return rows
 
 
@@ -85,9 +84,9 @@ case("swing_below_limit", sweep(peaks=(0.13, 0.0999, 0.14)))
 case("swing_above_limit", sweep(peaks=(0.13, 0.1001, 0.14)))
 case("supply_below_limit", sweep(supply_ma=1.499))
 case("supply_above_limit", sweep(supply_ma=1.501))
-case("headroom_below_limit", sweep(headroom_mv=(149.9, 330, 550)))
-case("headroom_above_limit", sweep(headroom_mv=(150.1, 330, 550)))
-case("headroom_dummy", sweep(headroom_mv=(310, 330, 140)))
+case("headroom_below_limit", sweep(headroom_mv=(149.9, 330)))
+case("headroom_above_limit", sweep(headroom_mv=(150.1, 330)))
+case("headroom_second_tail", sweep(headroom_mv=(310, 140)))
 
 # the worst peak and the worst crossing, first and last
 case("swing_low_first", sweep(peaks=(0.11, 0.15, 0.13)))
@@ -104,7 +103,7 @@ case("three_crossings", sweep(crossings=(0.737, 0.8, 1.002), peaks=(0.13, 0.06, 
 # data that cannot be measured
 case("two_points", sweep(step=VREFP - VREFN))
 case("reversed", sweep()[::-1])
-case("no_dummy_x", [values[:-1] for values in sweep()], names=NAMES[:-1])
+case("no_second_x", [values[:-1] for values in sweep()], names=NAMES[:-1])
 case("truncated", sweep(), tail=" 1.14000000e+00  2.65000000e-01  1.35000000e-")
 write(CASES / "two_runs" / "dc.dat", 2 * ([header(NAMES)] + [row(values) for values in sweep()]))
 write(CASES / "empty" / "dc.dat", [])

@@ -11,7 +11,7 @@
 set wr_vecnames
 set wr_singlescale
 dc VIN 0.6 1.14 0.5m
-wrdata dc.dat v(outp) v(outn) v(t1) v(t2) v(t3) i(vdd) i(vrp) v(xdut.tail0) v(xdut.tail1) v(xdut.fp) v(xdut.xt0.x) v(xdut.xt1.x) v(xdut.xtd.x)
+wrdata dc.dat v(outp) v(outn) v(t1) v(t2) v(t3) i(vdd) i(vrp) v(xdut.tail0) v(xdut.tail1) v(xdut.xt0.x) v(xdut.xt1.x)
 let vd = v(outp) - v(outn)
 let magnitude = abs(vd)
 meas dc first when vd=0 cross=1
