@@ -24,7 +24,7 @@ exist yet, the row says so.
      - Without the dummy source the output never crosses zero, every mismatch sample gives the same crossing error, and a void run is no catch.
      - blocks sign-off
      - drop_dummy_source is judged by spec:crossings, a count at every corner with no samples.
-     - Not covered yet: the fault comes with the folding amplifier benches.
+     - The fault drop_dummy_source is caught by spec:crossings on the schematic: 0 crossings at every corner (``signoff run``, faults check). The dc bench no longer probes the dummy's node X, which the fault removes, so the run of the fault is not voided; the dummy's headroom is printed by the folder_op bench instead (at least 737 mV).
    * - DR3
      - The dummy's cascode drain on OUTP lowered the bandwidth to 513 to 577 MHz at the slow hot corners.
      - breaks bandwidth
@@ -107,4 +107,4 @@ which the project keeps as its own.
      - A tail sized in the folder's own schematic could differ from the rgc_source that the rout and step benches measure, and LVS would pass on both, so a folder could ship with a tail that no bench measured.
      - hides a binding row
      - ``cells/folder.spice`` holds no tail devices: its two tails and the dummy are instances of the subcircuit rgc_source from ``cells/rgc_source.spice``, the one file that the rout, step and zout benches and signoff's LVS of rgc_source read. A sizing study changes the tail in that file. A fault that needs one different tail uses a renamed copy of the subcircuit.
-     - ``signoff run`` builds the folder's netlist from the cells' own schematics (its run folders hold one rgc_source); shrink_tail is not built yet.
+     - ``tests/test_folder_schematic.py`` requires all three tails to be instances of rgc_source and the folder schematic to define no other subcircuit; the fault tail_copy_in_folder (a local copy with a smaller cascode for tail 0) is caught by it in ``signoff run``. shrink_tail is not built yet: it must fail spec:crossing_error, which the first sizing misses already.
