@@ -179,6 +179,36 @@ is 113 to 139 uA over the corners on the schematic (step bench), 124 uA at typic
 because M1 sees a lower drain voltage than M0. The cell's area in the same run is
 5296.2 um2.
 
+resistor_string
+---------------
+
+The reference string of the folding amplifier: equal rppd segments standing side by side
+in one row, all in the same orientation with the same contacts, joined in series on
+Metal1 alternately at their top and bottom heads. Each end and joint has an equal Metal1
+stub that carries its port. A dummy segment of the same size closes each end of the row,
+with both heads tied to the p+ ring, which carries SUB.
+
+.. image:: resistor_string.png
+   :alt: layout of resistor_string
+
+==========  =======  =========================================
+port        layer    net
+==========  =======  =========================================
+BOTTOM      Metal1   lower end (VREFN in the folder)
+T1 .. T3    Metal1   taps, in order from BOTTOM
+TOP         Metal1   upper end (VREFP in the folder)
+SUB         Metal1   the guard ring and the dummies
+==========  =======  =========================================
+
+The signed-off cell has four segments of rppd 2.8/16 um, 44.8 um2 each, so the rppd
+mismatch of one segment is about 0.22 %. One segment is 1504 Ohm at the typical corner
+(ngspice, res_typ), and the string carries 89.7 uA between 0.6 and 1.14 V with its taps
+at 0.735, 0.870 and 1.005 V. Its area in ``signoff run signoff/folder.toml`` on commit
+e1bce7e is 495.39 um2. Fewer than two segments, a width or length below the PCell's
+limits or off the 10 nm grid, and a ring closer than the implant spacing allow raise
+``ParameterError``. The segments stand 0.82 um apart, the spacing that the kit's
+SalBlock rules set.
+
 Guard-ring check
 ----------------
 

@@ -8,6 +8,7 @@ Autra is a library of analog layout primitives for the IHP SG13G2 1.2 V devices.
 |---|---|---|
 | source_pair | `autra/source_pair.py` | common-centroid NMOS source-coupled pair, ABBA over BAAB, dummies at both ends, inside a p+ guard ring |
 | guard_ring | `autra/guard_ring.py` | a closed ring of p+ tap on the substrate, or of n+ tap in NWell, joined by Metal1 and labelled with its net |
+| resistor_string | `autra/resistor_string.py` | equal rppd segments in one row with a dummy at each end, inside a p+ ring |
 | rgc_source | `autra/rgc_source.py` | regulated-cascode tail current source with a folded-cascode error amplifier, in p+ and n+ rings |
 
 The benches in `benches/` are plain ngspice decks that `signoff` runs over the corners of the specification. Figures that one `.meas` line cannot give are computed by `autra/measure.py` from the data a deck writes. The documents in `doc/` describe the primitives, the design review and the run times.
