@@ -201,9 +201,10 @@ SUB         Metal1   the guard ring and the dummies
 ==========  =======  =========================================
 
 The signed-off cell has four segments of rppd 2.8/16 um, 44.8 um2 each, so the rppd
-mismatch of one segment is about 0.22 %. One segment is 1504 Ohm at the typical corner
-(ngspice, res_typ), and the string carries 89.7 uA between 0.6 and 1.14 V with its taps
-at 0.735, 0.870 and 1.005 V. Its area in ``signoff run signoff/folder.toml`` on commit
+mismatch of one segment is about 0.22 %. In the folder's dc bench at the typical corner
+(``signoff sim signoff/folder.toml dc --schematic``) the string carries 89.7 uA between
+0.6 and 1.14 V, so one segment is 1504 Ohm, and its taps sit at 0.735, 0.870 and
+1.005 V. Its area in ``signoff run signoff/folder.toml`` on commit
 e1bce7e is 495.39 um2. Fewer than two segments, a width or length below the PCell's
 limits or off the 10 nm grid, and a ring closer than the implant spacing allow raise
 ``ParameterError``. The segments stand 0.82 um apart, the spacing that the kit's
