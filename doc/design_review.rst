@@ -91,8 +91,8 @@ time. delete_guard_ring is covered by the project's guard-ring check: ``signoff 
 signoff/folder.toml`` reports it caught, with the check printing that the pair's devices
 lie outside any closed p+ ring.
 
-A second reading of the plan, by a person and without simulation, gave one more case,
-which the project keeps as its own.
+A second reading of the plan, made without simulation, gave one more case, which the
+project keeps as its own.
 
 .. list-table::
    :header-rows: 1

@@ -1,3 +1,7 @@
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -16,3 +20,30 @@ def kit():
 @pytest.fixture
 def layout(kit):
     return kit.new_layout()
+
+
+def run_measure(*arguments, signoff_dir=None, cwd=ROOT):
+    """python3 -m autra.measure, with SIGNOFF_DIR only where a test sets it."""
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    return subprocess.run([sys.executable, "-m", "autra.measure", *arguments], cwd=cwd, env=environment,
+                          capture_output=True, text=True)
+
+
+def run_ngspice(folder, deck):
+    """ngspice in batch on `deck` in `folder`, with the kit's .spiceinit beside it; a missing tool fails."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on the path")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        pytest.fail(f"no {spiceinit}")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    run = subprocess.run([ngspice, "-b", deck], cwd=folder, capture_output=True, text=True,
+                         env={**os.environ, "PDK": "ihp-sg13g2"})
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    return run.stdout

@@ -1,15 +1,12 @@
-import os
 import re
 import shutil
-import subprocess
-import sys
 
 import pytest
 
 from autra import measure
 from autra.measure import MeasureError
 
-from conftest import CASES, ROOT
+from conftest import CASES, run_measure
 
 AC = CASES / "ac"
 
@@ -21,13 +18,6 @@ def bandwidth_of(case):
     return measure.bandwidth(measure.read_wrdata(AC / case / "ac.dat"))
 
 
-def run_measure(*arguments, signoff_dir=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
-    return subprocess.run([sys.executable, "-m", "autra.measure", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
 
 
 # figures

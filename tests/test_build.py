@@ -5,7 +5,7 @@ import pytest
 from autra import build, schematic
 from autra.kit import ParameterError
 
-from conftest import CASES, ROOT
+from conftest import CASES
 
 
 def _cells(tmp_path, case):

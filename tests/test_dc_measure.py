@@ -1,15 +1,13 @@
 import importlib.util
-import os
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
 
 from autra import measure
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_measure
 
 DC = CASES / "dc"
 LARGEST_PEAK = ROOT / "tests" / "faults" / "swing_largest_peak.patch"
@@ -20,13 +18,6 @@ def figures_of(case, module=measure):
     return module.fold(names, rows)
 
 
-def run_measure(*arguments, signoff_dir=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
-    return subprocess.run([sys.executable, "-m", "autra.measure", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
 
 
 def printed(run):

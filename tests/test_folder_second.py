@@ -1,33 +1,22 @@
-import os
 import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from autra import measure
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_ngspice
 
 CELLS = ["resistor_string", "source_pair", "rgc_source", "folder"]
 
 
 def simulate(folder, deck, bench):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on the path")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
     (folder / "cells.sp").write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
     body = (ROOT / "benches" / bench).read_text().split(".control")[0].splitlines()[1:]
     (folder / "bench_body.sp").write_text("\n".join(body) + "\n")
     shutil.copy(CASES / "folder_second" / deck, folder)
-    run = subprocess.run([ngspice, "-b", deck], cwd=folder, capture_output=True, text=True,
-                         env={**os.environ, "PDK": "ihp-sg13g2"})
-    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
-    found = dict(re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", run.stdout, re.MULTILINE))
+    output = run_ngspice(folder, deck)
+    found = dict(re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", output, re.MULTILINE))
     return {name: float(value) for name, value in found.items()}
 
 

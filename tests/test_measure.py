@@ -1,15 +1,12 @@
 import math
-import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
 from autra import measure
 from autra.measure import MeasureError
 
-from conftest import CASES, ROOT
+from conftest import CASES, run_measure
 
 MEASURE = CASES / "measure"
 BAD = MEASURE / "bad"
@@ -25,11 +22,6 @@ def overshoot_of(case, step_time=20e-9):
     return measure.overshoot([row[0] for row in rows], [row[current] for row in rows], step_time)
 
 
-def run_measure(*arguments, cwd=ROOT):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
-    return subprocess.run([sys.executable, "-m", "autra.measure", *arguments], cwd=cwd, env=environment,
-                          capture_output=True, text=True)
 
 
 # reader

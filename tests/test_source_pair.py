@@ -1,4 +1,3 @@
-import klayout.db as db
 import pytest
 
 from autra import source_pair as sp
