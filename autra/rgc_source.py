@@ -168,7 +168,7 @@ def rgc_source(kit, layout, sizes, name="rgc_source"):
     # straps, mirrored about the centre where the nets come in pairs
     centre = (block.left + block.right) / 2
     slots = {"VSS": -6, "IBIAS": -5, "F1": -4, "X": -3, "OUT": -2, "G2": -1, "VNC": 0,
-             "D2": 1, "PB": 2, "VX": 3, "F2": 4, "CS": 5, "VDD": 6}
+             "D2": 1, "PB": 2, "VX": 3, "F2": 4, "VDD": 6}
     labels = {"OUT", "VX", "IBIAS", "X"}
     for net, slot in slots.items():
         if net in ("VSS", "VDD") or (len(block.track_heights(net)) < 2 and net not in labels):
