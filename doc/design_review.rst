@@ -49,12 +49,12 @@ exist yet, the row says so.
      - M1 in moderate inversion had Vdsat above VX, and the RGC gave 0.17 to 0.56 MOhm.
      - breaks rgc_rout
      - Weak-inversion M1, long M2, error amplifier gain of at least 40 dB.
-     - The rout bench (``benches/rout.sp``) at every corner after extraction: lowest figure 2.88 MOhm at fast_hot and 3.13 MOhm at fast_slow_hot, both at the low end of the sweep (``signoff run`` on commit d014a73). The 10 Hz output resistance agrees with gm2 ro2 ro1 A at typical in ``tests/test_rout_hand.py``.
+     - The rout bench (``benches/rout.sp``) at every corner after extraction: lowest figure 2.53 MOhm at fast_hot and 2.75 MOhm at fast_slow_hot, both at the low end of the sweep (``signoff run`` on commit 9de676b). The 10 Hz output resistance agrees with gm2 ro2 ro1 A at typical in ``tests/test_rout_hand.py``.
    * - DR8
      - The error amplifier's inputs leave saturation below the cascode gate voltage, so the loop loses its gain.
      - breaks the RGC
      - Long, narrow amplifier inputs sized at slow_fast_cold, and an x_shift_mv row.
-     - ``benches/rgc_op.sp`` at every corner on the schematic (``signoff sim signoff/folder.toml rgc_op --schematic``): the inputs MP1 and MP2 are saturated by at least 125 mV (fast_hot). The row x_shift holds X within 0.28 mV over the rout sweep at every corner after extraction. The amplifier is a folded cascode rather than the plan's simple pair, to reach the loop gain that rout needs at 1 MHz. rout at slow_cold at the low end is 4.87 MOhm.
+     - ``benches/rgc_op.sp`` at every corner on the schematic (``signoff sim signoff/folder.toml rgc_op --schematic``): the inputs MP1 and MP2 are saturated by at least 125 mV (fast_hot). The row x_shift holds X within 0.28 mV over the rout sweep at every corner after extraction. The amplifier is a folded cascode rather than the plan's simple pair, to reach the loop gain that rout needs at 1 MHz. rout at slow_cold at the low end is 4.49 MOhm after extraction.
    * - DR9
      - The offset budget left out the amplifier offset and the far pair's end effect, and took the worse of two crossings as one.
      - breaks crossing_error
@@ -64,7 +64,7 @@ exist yet, the row says so.
      - At a crossing the balanced pair splits a tail disturbance equally, so the differential ac response cannot show a badly damped RGC.
      - weakens a check
      - A step bench on one tail with the tail-node capacitance, and rgc_overshoot_pct at most 10 %.
-     - The step bench (``benches/step.sp``) at every corner after extraction: at most 5.25 % at slow_cold. The tail-node capacitance is an estimate of 150 fF until the folder is extracted.
+     - The step bench (``benches/step.sp``) at every corner after extraction: at most 4.02 % at slow_cold (commit 9de676b). The tail-node capacitance is an estimate of 150 fF until the folder is extracted.
    * - DR11
      - With a fixed cascode gate the folding node moved from 0.885 V to 1.07 V, and the top pair took back 15 % of its tail at fast_hot.
      - breaks swing
@@ -84,7 +84,7 @@ exist yet, the row says so.
      - VX reaches 0.191 V at the hot wcs corners, so a tail needs about 0.29 V, but the headroom row and the rout bench started at 0.25 V.
      - weakens a check
      - tail_headroom_mv of at least 150 mV, and the rout bench starts at V(X) + 0.15 V read in the same run.
-     - The rout bench starts at V(X) + 0.15 V read in the same run and prints x_low_v and vds2_low_v at the low end (slow_hot: X at 0.194 V, rout 3.12 MOhm; fast_slow_hot: X at 0.195 V, rout 3.13 MOhm, after extraction). tail_headroom_mv is measured by the dc bench on the schematic (137.8 mV at slow_cold, on the pending list).
+     - The rout bench starts at V(X) + 0.15 V read in the same run and prints x_low_v and vds2_low_v at the low end (slow_hot: X at 0.194 V, rout 2.76 MOhm; fast_slow_hot: X at 0.195 V, rout 2.75 MOhm, after extraction on commit 9de676b). tail_headroom_mv is measured by the dc bench on the schematic (137.8 mV at slow_cold, on the pending list).
 
 Not examined in either round: delete_guard_ring, the 1.08 V stretch rows and the CI
 time. delete_guard_ring is covered by the project's guard-ring check: ``signoff run

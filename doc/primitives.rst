@@ -95,7 +95,9 @@ gate of M2. The amplifier is a folded cascode: PMOS inputs MP1 (gate X) and MP2 
 fold into NMOS cascodes MNC1 and MNC2 over the sinks MN1 and MN2, and a PMOS mirror
 MPL1/MPL2 loads them. Its output G2 sits about one Vgs of M2 above X, so the inputs are
 long enough to keep their drains below their sources by more than Vdsat at every corner
-(design review DR8). MN5, MP5, MP7 and MN7 bias the amplifier from IBIAS.
+(design review DR8). MN5, MP5, MP7 and MN7 bias the amplifier from IBIAS. The gate of
+MCC loads G2 and keeps the loop well damped, so that the tail's output does not ring
+near 300 MHz (``doc/sizing.rst``).
 
 In the block, the IBIAS ports of all tails are joined and fed with one current each, so
 the M0 fingers of all tails form one reference and the gates of every M1 are one net.
@@ -127,17 +129,19 @@ MNC1, MNC2  16 / 0.5, 2             folding cascodes
 MPL1, MPL2  16 / 6, 2               load mirror
 MN5, MP5    20 / 1.2, 2 and 8 / 1   tail bias
 MP7, MN7    4 / 1 and 1 / 2         cascode bias VNC
+MCC         4 / 1.6, 1              gate capacitor on G2, about 70 fF
 ==========  ======================  ==================================
 
 The generator draws single-finger rows. M1 fills three rows with one finger of M0 at
 the centre of each, the sinks fill two rows in the pattern A B B A over its complement,
-and M2 stands between the cascodes in the row above. Every row ends in a dummy at each
-side. The NMOS rows sit inside a p+ ring, the PMOS rows inside an n+ ring in NWell, and
+and M2 and MCC stand with the cascodes in the row above. Every row ends in a dummy at
+each side, and p+ tap bars across the NMOS rows keep every device within 20 um of a
+substrate tie (LU.b). The NMOS rows sit inside a p+ ring, the PMOS rows inside an n+ ring in NWell, and
 Metal3 straps join the rows. Sizes are read from ``cells/rgc_source.spice``; a finger
 width off the 10 nm grid, a missing device or unequal sink counts raise
 ``ParameterError``.
 
-Figures after extraction, from ``signoff run signoff/folder.toml`` on commit d014a73
+Figures after extraction, from ``signoff run signoff/folder.toml`` on commit 9de676b
 (``build/signoff/folder/spec/values.csv``). The rout bench sweeps the output from
 V(X) + 0.15 V to 1.0 V, and the step bench steps the gate of a 60/0.5 um pair device
 above the tail by 50 mV with 150 fF on the tail node.
@@ -145,13 +149,13 @@ above the tail by 50 mV with 150 fF on the tail node.
 ==============  ============  =============  ==============
 corner          rout (MOhm)   x_shift (mV)   overshoot (%)
 ==============  ============  =============  ==============
-typical         4.31          0.14           4.73
-slow_cold       4.87          0.08           5.25
-slow_hot        3.12          0.27           4.61
-fast_cold       4.96          0.09           4.78
-fast_hot        2.88          0.28           4.12
-slow_fast_cold  4.92          0.08           5.19
-fast_slow_hot   3.13          0.27           4.16
+typical         3.88          0.14           3.58
+slow_cold       4.49          0.08           4.02
+slow_hot        2.76          0.27           3.59
+fast_cold       4.56          0.09           3.54
+fast_hot        2.53          0.28           3.12
+slow_fast_cold  4.54          0.08           3.90
+fast_slow_hot   2.75          0.27           3.19
 limit           at least 2    at most 10     at most 10
 ==============  ============  =============  ==============
 
@@ -177,7 +181,7 @@ weak-inversion device needs about 4 kT/q (137 mV) and its Vdsat reads 190 mV. Th
 makes up for it there, and the rout figures above include that point. The tail current
 is 113 to 139 uA over the corners on the schematic (step bench), 124 uA at typical,
 because M1 sees a lower drain voltage than M0. The cell's area in the same run is
-5296.2 um2.
+5435.2 um2.
 
 resistor_string
 ---------------

@@ -104,3 +104,9 @@ to ``nproc``).
    * - 2026-12-20
      - ``signoff run signoff/folder.toml`` alone: six cells, the folder's dc (7 corners, 210 mismatch runs, 1.08 V) and ac benches on its schematic, rout and step, two faults (commit e1bce7e)
      - 105.2 s
+   * - 2026-12-20
+     - ``signoff run signoff/folder.toml`` alone: six cells, the folder's dc and ac benches on its schematic, rout and step after extraction, five faults (commit 9de676b)
+     - 116.8 s
+   * - 2026-12-20
+     - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone: install, unit tests, guard-ring check and the sign-off run (commit 4b887c4)
+     - 93.3 s
