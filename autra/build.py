@@ -18,19 +18,15 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def _pair_sizes(sheet):
-    devices = [sheet.instance("MA"), sheet.instance("MB")]
-    for device in devices:
+    sizes = []
+    for device in (sheet.instance("MA"), sheet.instance("MB")):
         if device.model != "sg13_lv_nmos":
             raise schematic.SchematicError(f"{sheet.path}: {device.name} is {device.model}, not sg13_lv_nmos")
-        for key in ("w", "l", "ng"):
-            if key not in device.params:
-                raise schematic.SchematicError(f"{sheet.path}: {device.name} gives no {key}")
-        if device.params.get("m", 1) != 1:
-            raise schematic.SchematicError(f"{sheet.path}: {device.name} has m other than 1; give its fingers as ng")
-    first, second = (d.params for d in devices)
-    if any(abs(first[k] - second[k]) > 1e-12 * max(1.0, abs(first[k])) for k in ("w", "l", "ng")):
+        sizes.append(_size(sheet, device))
+    if sizes[0] != sizes[1]:
         raise schematic.SchematicError(f"{sheet.path}: MA and MB differ in size; the pair is matched")
-    return {"w": round(first["w"] * 1e6, 4), "l": round(first["l"] * 1e6, 4), "fingers": int(round(first["ng"]))}
+    w, l, fingers = sizes[0]
+    return {"w": w, "l": l, "fingers": fingers}
 
 
 def _source_pair(kit, layout, name, sheet):

@@ -18,6 +18,20 @@ def implant_margin(kit, kind):
     return kit.rule("pSD_c") if kind == "p" else kit.rule("NW_e")
 
 
+def check_width(kit, width):
+    """The ring's width, or the least one when `width` is None; an illegal width raises ParameterError."""
+    least = minimum_width(kit)
+    if width is None:
+        return least
+    if isinstance(width, bool) or not isinstance(width, (int, float)):
+        raise ParameterError("ring_width", width, "must be a number in um")
+    if width + 1e-9 < least:
+        raise ParameterError("ring_width", width, f"below {least} um, the least that holds a contact in tap diffusion")
+    if abs(draw.snap(kit, width) - width) > 1e-9:
+        raise ParameterError("ring_width", width, f"not on the {kit.grid} um grid")
+    return width
+
+
 def add_ring(kit, cell, inner, net, kind="p", width=None, label_side="bottom"):
     """Draw a ring around the box `inner` (um) into `cell`, and return its outer box.
 
@@ -26,12 +40,7 @@ def add_ring(kit, cell, inner, net, kind="p", width=None, label_side="bottom"):
     """
     if kind not in KINDS:
         raise ParameterError("kind", kind, "a ring is 'p' (p+ tap on the substrate) or 'n' (n+ tap in NWell)")
-    least = minimum_width(kit)
-    width = least if width is None else width
-    if width + 1e-9 < least:
-        raise ParameterError("ring_width", width, f"below {least} um, the least that holds a contact in tap diffusion")
-    if abs(draw.snap(kit, width) - width) > 1e-9:
-        raise ParameterError("ring_width", width, f"not on the {kit.grid} um grid")
+    width = check_width(kit, width)
     if not inner.width() > 0 or not inner.height() > 0:
         raise ParameterError("inner", inner, "the ring must enclose a box of positive size")
     inner = db.DBox(draw.snap(kit, inner.left), draw.snap(kit, inner.bottom),

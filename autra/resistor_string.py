@@ -8,7 +8,7 @@ an equal Metal1 stub that carries its port. Both heads of each dummy are tied to
 import klayout.db as db
 
 from . import draw
-from .guard_ring import add_ring, implant_margin, minimum_width
+from .guard_ring import add_ring, check_width, implant_margin
 from .kit import ParameterError
 from .schematic import SchematicError, number
 
@@ -53,14 +53,7 @@ def check(kit, w, l, segments, ring_width=None, ring_space=1.0):
             raise ParameterError(key, value, f"above the largest {key} of rppd, {most:g} um")
         if abs(round(value / step) * step - value) > 1e-9:
             raise ParameterError(key, value, f"not a multiple of {step * 1000:.0f} nm")
-    if ring_width is not None:
-        least = minimum_width(kit)
-        if isinstance(ring_width, bool) or not isinstance(ring_width, (int, float)):
-            raise ParameterError("ring_width", ring_width, "must be a number in um")
-        if ring_width + 1e-9 < least:
-            raise ParameterError("ring_width", ring_width, f"below {least} um, the least that holds a contact in tap diffusion")
-        if abs(draw.snap(kit, ring_width) - ring_width) > 1e-9:
-            raise ParameterError("ring_width", ring_width, f"not on the {kit.grid} um grid")
+    check_width(kit, ring_width)
     least = least_ring_space(kit)
     if isinstance(ring_space, bool) or not isinstance(ring_space, (int, float)):
         raise ParameterError("ring_space", ring_space, "must be a number in um")

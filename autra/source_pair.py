@@ -12,7 +12,7 @@ import klayout.db as db
 
 from . import draw
 from .device import Finger
-from .guard_ring import add_ring, implant_margin
+from .guard_ring import add_ring, check_width, implant_margin
 from .kit import ParameterError
 
 PORTS = ["DA", "DB", "GA", "GB", "S", "B"]
@@ -59,6 +59,7 @@ def check(kit, w, l, fingers):
 def source_pair(kit, layout, w, l, fingers, name="source_pair", ring_width=None, ring_space=1.0):
     """Draw the pair: w and l in um per device, `fingers` per device, and return the new cell."""
     finger = check(kit, w, l, fingers)
+    check_width(kit, ring_width)
     least_space = 2 * implant_margin(kit, "p")
     if ring_space + 1e-9 < least_space:
         raise ParameterError("ring_space", ring_space, f"below {least_space} um, which keeps the ring's pSD off the devices")

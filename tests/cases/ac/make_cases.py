@@ -9,26 +9,17 @@ A run given a bandwidth is a pole pair, the second pole at 20 GHz and the first 
 
 import cmath
 import math
+import sys
 from pathlib import Path
 
 CASES = Path(__file__).resolve().parent
+sys.path.insert(0, str(CASES.parent))
+
+from wrdata_format import header, row, write  # noqa: E402
 
 GAIN = 2.5
 SECOND_POLE = 20e9
 CROSSINGS = (0.735, 1.005)
-
-
-def header(names):
-    return " " + "".join(f"{name:<16}" for name in names)
-
-
-def row(values):
-    return "".join(f"{value: .8e} " for value in values)
-
-
-def write(path, lines):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(line + "\n" for line in lines))
 
 
 def frequencies(points=None):

@@ -6,9 +6,13 @@ it then holds, so the crossings and peaks are known exactly. Unless a case says 
 places, the sweep steps by 10 mV, and only tail 0 comes near its headroom.
 """
 
+import sys
 from pathlib import Path
 
 CASES = Path(__file__).resolve().parent
+sys.path.insert(0, str(CASES.parent))
+
+from wrdata_format import header, row, write  # noqa: E402
 
 VREFN = 0.6
 VREFP = 1.14
@@ -19,19 +23,6 @@ COMMON = 0.2
 X = 0.17
 NAMES = ["v-sweep", "v(outp)", "v(outn)", "v(t1)", "v(t2)", "v(t3)", "i(vdd)", "i(vrp)", "v(xdut.tail0)",
          "v(xdut.tail1)", "v(xdut.xt0.x)", "v(xdut.xt1.x)"]
-
-
-def header(names):
-    return " " + "".join(f"{name:<16}" for name in names)
-
-
-def row(values):
-    return "".join(f"{value: .8e} " for value in values)
-
-
-def write(path, lines):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(line + "\n" for line in lines))
 
 
 def difference(vin, crossings, peaks, dips):
