@@ -180,6 +180,7 @@ def fold(names, rows, sweep="v-sweep", outputs=FOLD_OUTPUTS, taps=FOLD_TAPS, sup
 
     Pair k compares VIN with taps[k]. With exactly one crossing for each pair they pair in order; otherwise
     each pair takes the crossing nearest its tap, and a pair without any crossing counts the whole range.
+    The signed error of each tap's crossing is printed under the tap's name, crossing_error_t1_mv for v(t1).
     """
     wanted = (sweep, *outputs, *taps, *supplies, *(node for tail in tails for node in tail))
     columns = {name: _column(names, name) for name in wanted}
@@ -210,7 +211,9 @@ def fold(names, rows, sweep="v-sweep", outputs=FOLD_OUTPUTS, taps=FOLD_TAPS, sup
         chosen = [min(crossings, key=lambda crossing: tap_distance(k, crossing)) for k in range(len(taps))]
     else:
         chosen = [None] * len(taps)
-    tap_errors = [span if crossing is None else tap_distance(k, crossing) for k, crossing in enumerate(chosen)]
+    signed_errors = [span if crossing is None else crossing - _value_at(inputs, tap_values[k], crossing)
+                     for k, crossing in enumerate(chosen)]
+    tap_errors = [abs(error) for error in signed_errors]
     ideals = [low + (2 * k + 1) * span / (2 * len(taps)) for k in range(len(taps))]
     position_errors = [span if crossing is None else abs(crossing - ideal) for crossing, ideal in zip(chosen, ideals)]
 
@@ -222,14 +225,21 @@ def fold(names, rows, sweep="v-sweep", outputs=FOLD_OUTPUTS, taps=FOLD_TAPS, sup
 
     supply = [-sum(currents) for currents in zip(*(values(name) for name in supplies))]
     headroom = min(t - x for tail, node in tails for t, x in zip(values(tail), values(node)))
-    return {
-        "crossings": len(crossings),
+    figures = {"crossings": len(crossings)}
+    for tap, error in zip(taps, signed_errors):
+        figures[f"crossing_error_{_net(tap)}_mv"] = error * 1e3
+    return figures | {
         "crossing_error_mv": max(tap_errors) * 1e3,
         "position_error_mv": max(position_errors) * 1e3,
         "swing_mv": min(peaks) * 1e3,
         "supply_current_ma": max(supply) * 1e3,
         "tail_headroom_mv": headroom * 1e3,
     }
+
+
+def _net(probe):
+    """t1 for the probe v(t1)."""
+    return probe[2:-1] if probe.startswith("v(") and probe.endswith(")") else probe
 
 
 def bandwidth(blocks, output="vd"):

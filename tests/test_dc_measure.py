@@ -76,6 +76,22 @@ def test_figure_either_side_of_limit(case, name, value, limit):
     assert figures["crossings"] == 2
 
 
+@pytest.mark.parametrize("case, t1, t3", [
+    ("crossing_below_limit", 3.99, -1.0),
+    ("crossing_above_limit", 4.01, -1.0),
+    ("signed_t1_below_low", -4.01, 1.0),
+    ("signed_t1_above_low", -3.99, 1.0),
+    ("signed_t3_below_high", -1.0, 3.99),
+    ("signed_t3_above_high", -1.0, 4.01),
+    ("signed_t3_below_low", 1.0, -4.01),
+])
+def test_signed_crossing_errors(case, t1, t3):
+    figures = figures_of(case)
+    assert figures["crossing_error_t1_mv"] == pytest.approx(t1, abs=1e-5)
+    assert figures["crossing_error_t3_mv"] == pytest.approx(t3, abs=1e-5)
+    assert figures["crossing_error_mv"] == pytest.approx(max(abs(t1), abs(t3)), abs=1e-5)
+
+
 def test_position_is_not_tap_error():
     figures = figures_of("position_above_limit")
     assert figures["crossing_error_mv"] == pytest.approx(0.01, abs=1e-5)
@@ -97,18 +113,21 @@ def test_errors_take_worst_pair(case):
     figures = figures_of(case)
     assert figures["crossing_error_mv"] == pytest.approx(3.0, abs=1e-5)
     assert figures["position_error_mv"] == pytest.approx(2.5, abs=1e-5)
+    signed = (3.0, -1.0) if case == "errors_first" else (-1.0, 3.0)
+    assert (figures["crossing_error_t1_mv"], figures["crossing_error_t3_mv"]) == pytest.approx(signed, abs=1e-5)
 
 
-@pytest.mark.parametrize("case, crossings, crossing_error, position_error, swing", [
-    ("no_crossing", 0, 540, 540, 300),
-    ("one_crossing", 1, 255, 255, 120),
-    ("nominal", 2, 0, 0, 130),
-    ("three_crossings", 3, 2.5, 3.0, 60),
+@pytest.mark.parametrize("case, crossings, signed, crossing_error, position_error, swing", [
+    ("no_crossing", 0, (540, 540), 540, 540, 300),
+    ("one_crossing", 1, (255, -15), 255, 255, 120),
+    ("nominal", 2, (0, 0), 0, 0, 130),
+    ("three_crossings", 3, (1.0, -2.5), 2.5, 3.0, 60),
 ])
-def test_other_counts_of_crossings(case, crossings, crossing_error, position_error, swing):
-    # one crossing at 0.99 V serves both taps; of three, each tap takes its nearest
+def test_other_counts_of_crossings(case, crossings, signed, crossing_error, position_error, swing):
+    # one crossing at 0.99 V serves both taps; of three, each tap takes its nearest; none counts the whole range
     figures = figures_of(case)
     assert figures["crossings"] == crossings
+    assert (figures["crossing_error_t1_mv"], figures["crossing_error_t3_mv"]) == pytest.approx(signed, abs=1e-5)
     assert figures["crossing_error_mv"] == pytest.approx(crossing_error, abs=1e-5)
     assert figures["position_error_mv"] == pytest.approx(position_error, abs=1e-5)
     assert figures["swing_mv"] == pytest.approx(swing)
@@ -120,7 +139,8 @@ def test_cli_prints_figures():
     run = run_measure("dc", str(DC / "nominal"))
     assert run.returncode == 0, run.stderr
     assert "crossings = 2\n" in run.stdout
-    assert printed(run) == pytest.approx({"crossings": 2, "crossing_error_mv": 0, "position_error_mv": 0,
+    assert printed(run) == pytest.approx({"crossings": 2, "crossing_error_t1_mv": 0, "crossing_error_t3_mv": 0,
+                                          "crossing_error_mv": 0, "position_error_mv": 0,
                                           "swing_mv": 130, "supply_current_ma": 0.9, "tail_headroom_mv": 310},
                                          abs=1e-4)
 

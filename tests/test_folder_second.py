@@ -28,13 +28,16 @@ def test_crossings_and_swing_against_ngspice_measures(tmp_path):
 
     # crossings: autra's linear interpolation against ngspice's meas when, on the same sweep
     taps = (rows[0][names.index("v(t1)")], rows[0][names.index("v(t3)")])
-    errors = [abs(measured["first"] - taps[0]), abs(measured["second"] - taps[1])]
-    assert figures["crossing_error_mv"] == pytest.approx(1e3 * max(errors), abs=0.05)
+    signed = [measured["first"] - taps[0], measured["second"] - taps[1]]
+    assert figures["crossing_error_t1_mv"] == pytest.approx(1e3 * signed[0], abs=0.02)
+    assert figures["crossing_error_t3_mv"] == pytest.approx(1e3 * signed[1], abs=0.02)
+    assert figures["crossing_error_mv"] == pytest.approx(1e3 * max(map(abs, signed)), abs=0.02)
 
     # swing: the smallest of ngspice's maxima of |OUTP - OUTN| in the three intervals, within 1 mV
     peaks = [measured["low_peak"], measured["middle_peak"], measured["high_peak"]]
     assert figures["swing_mv"] == pytest.approx(1e3 * min(peaks), abs=1.0)
-    print(f"crossing error {figures['crossing_error_mv']:.4f} mV, swing {figures['swing_mv']:.2f} mV "
+    print(f"crossing errors {figures['crossing_error_t1_mv']:.4f} and {figures['crossing_error_t3_mv']:.4f} mV "
+          f"against {1e3 * signed[0]:.4f} and {1e3 * signed[1]:.4f} mV, swing {figures['swing_mv']:.2f} mV "
           f"against {1e3 * min(peaks):.2f} mV")
 
 

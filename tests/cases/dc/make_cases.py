@@ -79,6 +79,13 @@ case("headroom_below_limit", sweep(headroom_mv=(149.9, 330)))
 case("headroom_above_limit", sweep(headroom_mv=(150.1, 330)))
 case("headroom_second_tail", sweep(headroom_mv=(310, 140)))
 
+# signed crossing errors, each tap either side of both limits
+case("signed_t1_below_low", sweep(crossings=(T1 - 0.00401, T3 + 0.001)))
+case("signed_t1_above_low", sweep(crossings=(T1 - 0.00399, T3 + 0.001)))
+case("signed_t3_below_high", sweep(crossings=(T1 - 0.001, T3 + 0.00399)))
+case("signed_t3_above_high", sweep(crossings=(T1 - 0.001, T3 + 0.00401)))
+case("signed_t3_below_low", sweep(crossings=(T1 + 0.001, T3 - 0.00401)))
+
 # the worst peak and the worst crossing, first and last
 case("swing_low_first", sweep(peaks=(0.11, 0.15, 0.13)))
 case("swing_low_middle", sweep(peaks=(0.15, 0.11, 0.13)))
