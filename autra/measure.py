@@ -9,7 +9,9 @@ FOLDER defaults to $SIGNOFF_DIR. Any missing, empty or unreadable data exits wit
 """
 
 import bisect
+import cmath
 import math
+import re
 import os
 import sys
 from pathlib import Path
@@ -279,6 +281,118 @@ def bandwidth(blocks, output="vd"):
         low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
         cutoffs.append(math.exp(low + share * (high - low)))
     return {"bandwidth_mhz": min(cutoffs) / 1e6, "crossings_used": len(blocks)}
+
+
+def loop_gain(voltage_run, current_run, amplifier="v(g2)", gate="v(g2b)", probe="i(vloop)"):
+    """Frequencies and complex loop gains from a voltage and a current injection at one cut of the loop.
+
+    In the voltage run the probe source between the amplifier side and the gate side carries 1 V of AC; in
+    the current run 1 A of AC flows into the gate side. Middlebrook's double injection then gives
+    T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(amplifier) / v(gate) and Ti = -i / (i + 1), i being the
+    current through the probe from the amplifier side, so a negative feedback loop has a positive T at DC.
+    """
+    runs = []
+    for number, (names, rows) in enumerate((voltage_run, current_run), 1):
+        frequency = _column(names, "frequency")
+        for vector in (amplifier, gate, probe):
+            if names.count(vector) != 2:
+                raise MeasureError(f"loop run {number} has no complex {vector}")
+        if len(rows) < 3:
+            raise MeasureError(f"loop run {number} has {len(rows)} frequencies; at least 3 are needed")
+
+        def complex_of(row, vector, names=names):
+            first = names.index(vector)
+            return complex(row[first], row[first + 1])
+
+        runs.append(([row[frequency] for row in rows],
+                     [tuple(complex_of(row, vector) for vector in (amplifier, gate, probe)) for row in rows]))
+    (frequencies, voltages), (other, currents) = runs
+    if len(frequencies) != len(other) or any(not math.isclose(a, b, rel_tol=1e-9) for a, b in zip(frequencies, other)):
+        raise MeasureError("the two loop runs differ in frequency")
+    if frequencies[0] <= 0 or any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasureError("the loop runs' frequency does not increase from above 0 Hz")
+    gains = []
+    for frequency, (amplifier_v, gate_v, _), (_, _, current) in zip(frequencies, voltages, currents):
+        if gate_v == 0 or current == -1:
+            raise MeasureError(f"the loop is open or shorted at {frequency:g} Hz")
+        voltage_ratio = -amplifier_v / gate_v
+        current_ratio = -current / (current + 1)
+        denominator = voltage_ratio + current_ratio + 2
+        if denominator == 0:
+            raise MeasureError(f"the loop gain is undefined at {frequency:g} Hz")
+        gains.append((voltage_ratio * current_ratio - 1) / denominator)
+    return frequencies, gains
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin, unity-gain frequency and DC loop gain of a negative feedback loop.
+
+    Every crossing of unity gain is found, interpolated in log frequency, and the lowest margin is returned
+    with its frequency. A loop that is not negative at the lowest frequency, has no gain there, or never
+    falls to unity gain in the sweep is refused.
+    """
+    if len(frequencies) != len(gains) or len(gains) < 3:
+        raise MeasureError(f"{len(gains)} loop gains at {len(frequencies)} frequencies; at least 3 are needed")
+    first = gains[0]
+    if abs(first) <= 1:
+        raise MeasureError(f"the loop gain is {abs(first):.3g} at {frequencies[0]:g} Hz, so it has no unity-gain crossing")
+    if first.real <= 0:
+        raise MeasureError(f"the loop gain at {frequencies[0]:g} Hz has a phase of {math.degrees(cmath.phase(first)):.0f} degrees, "
+                           "so the feedback is not negative")
+
+    # phase unwrapped from the first point
+    phases = [math.degrees(cmath.phase(first))]
+    for gain in gains[1:]:
+        step = math.degrees(cmath.phase(gain)) - phases[-1]
+        phases.append(phases[-1] + step - 360 * round(step / 360))
+
+    crossings = []
+    for index in range(1, len(gains)):
+        before, after = abs(gains[index - 1]), abs(gains[index])
+        if (before > 1) != (after > 1):
+            share = math.log(before) / (math.log(before) - math.log(after)) if before != after else 0.0
+            low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            crossings.append((180 + phase, math.exp(low + share * (high - low))))
+    if not crossings:
+        raise MeasureError(f"the loop gain never falls to unity up to {frequencies[-1]:g} Hz")
+    margin, unity = min(crossings)
+    return {"phase_margin_deg": margin, "unity_mhz": unity / 1e6, "loop_gain_db": 20 * math.log10(abs(first))}
+
+
+RGC_OP_PRINTED = ("tail_ua", "amplifier_ua", "cascode1_ua", "cascode2_ua", "x_v", "g2_v", "low_cascode1_ua",
+                  "low_cascode2_ua", "m1_margin_mv", "m2_margin_mv", "mp1_margin_mv", "mp2_margin_mv", "mn1_margin_mv",
+                  "mnc1_margin_mv", "low_x_v", "low_g2_v", "startup_error_pct")
+
+
+def printed_values(output, names):
+    """The values that ngspice printed as 'name = number' for each of `names`; a missing or unreadable one raises."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.MULTILINE | re.IGNORECASE)
+        if not matches:
+            raise MeasureError(f"ngspice printed no {name}")
+        if not _is_number(matches[-1]) or not math.isfinite(float(matches[-1])):
+            raise MeasureError(f"ngspice printed {name} = {matches[-1]}")
+        found[name] = float(matches[-1])
+    return found
+
+
+def rgc_op(output, folder):
+    """Figures of the rgc_op bench from its printed values and its loop runs, two at each output voltage."""
+    values = printed_values(output, RGC_OP_PRINTED)
+    blocks = read_wrdata(Path(folder) / "loop.dat")
+    if len(blocks) != 4:
+        raise MeasureError(f"loop.dat holds {len(blocks)} runs, expected 4")
+    loops = [phase_margin(*loop_gain(blocks[index], blocks[index + 1])) for index in (0, 2)]
+    worst = min(loops, key=lambda loop: loop["phase_margin_deg"])
+    cascodes = [values[name] for name in ("cascode1_ua", "cascode2_ua", "low_cascode1_ua", "low_cascode2_ua")]
+    return values | {
+        "cascode_ua": min(cascodes),
+        "phase_margin_deg": worst["phase_margin_deg"],
+        "unity_mhz": worst["unity_mhz"],
+        "loop_gain_db": min(loop["loop_gain_db"] for loop in loops),
+    }
 
 
 def _rout_command(folder):

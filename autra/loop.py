@@ -1,0 +1,155 @@
+"""Runs a bench on a copy of rgc_source whose loop is cut at the gate of M2: python3 -m autra.loop DECK
+
+The copy is made from the netlist under test ($SIGNOFF_NETLIST, schematic or extracted), so it
+carries that netlist's devices and parasitics. It is named rgc_source_loop and has six more
+ports: G2 and G2B on either side of the cut (G2 the amplifier's output, G2B the gate of M2),
+and F1, F1C, F2 and F2C on either side of the sources of the folding cascodes, for ammeters.
+The first finger of each device of the topology is renamed after it (XM1, XMP1 ...), so the
+deck can probe it the same way on either netlist.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure
+from .rgc_source import DEVICES
+
+CELL = "rgc_source"
+COPY = "rgc_source_loop"
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# device whose terminal moves: (gate, the other two terminals, the terminal that moves, its new net)
+CUTS = {
+    "M2": ("G2", "G", "G2B"),
+    "MNC1": ("F1", "S", "F1C"),
+    "MNC2": ("F2", "S", "F2C"),
+}
+EXTRA_PORTS = ["G2", "G2B", "F1", "F1C", "F2", "F2C"]
+
+
+class LoopError(ValueError):
+    pass
+
+
+def _lines(text):
+    """Netlist lines with continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuit(text, name=CELL):
+    """(ports, body lines) of the subcircuit `name` in a netlist."""
+    lines = _lines(text)
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(name)}(\s|$)", line, re.I)), None)
+    if start is None:
+        raise LoopError(f"the netlist has no subcircuit {name}")
+    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise LoopError(f"the subcircuit {name} has no .ends")
+    ports = [word for word in lines[start].split()[2:] if "=" not in word]
+    return ports, lines[start + 1:end]
+
+
+def _mos(words):
+    """(drain, gate, source, bulk, model) of a kit MOS instance line, or None."""
+    if len(words) < 6 or not words[0].lower().startswith("x"):
+        return None
+    model = words[5].lower()
+    return (*words[1:5], model) if model in MODELS else None
+
+
+def cut_copy(text):
+    """The subcircuit rgc_source_loop, cut and renamed as the module says, as netlist text."""
+    ports, body = subcircuit(text)
+    if {port.lower() for port in ports} & {port.lower() for port in EXTRA_PORTS}:
+        raise LoopError(f"{CELL} already has a port among {' '.join(EXTRA_PORTS)}")
+    found = {name: 0 for name in DEVICES}
+    lines = []
+    for line in body:
+        words = line.split()
+        terminals = _mos(words)
+        if terminals is None:
+            lines.append(line)
+            continue
+        drain, gate, source, bulk, model = terminals
+        name = _device_of(model, gate, drain, source)
+        if name is None:
+            lines.append(line)
+            continue
+        found[name] += 1
+        if name in CUTS:
+            moved, terminal, new = CUTS[name]
+            if terminal == "G":
+                gate = new
+            elif source.lower() == moved.lower():
+                source = new
+            else:
+                drain = new
+        label = f"X{name}" if found[name] == 1 else f"X{name}_{found[name]}"
+        lines.append(" ".join([label, drain, gate, source, bulk, *words[5:]]))
+    missing = [name for name, count in found.items() if not count]
+    if missing:
+        raise LoopError(f"no instance of {', '.join(missing)} found in {CELL} by its terminals")
+    return "\n".join([f".subckt {COPY} {' '.join(ports + EXTRA_PORTS)}", *lines, f".ends {COPY}"]) + "\n"
+
+
+def _device_of(model, gate, drain, source):
+    sides = {drain.lower(), source.lower()}
+    for name, (kind, device_gate, device_source, device_drain) in DEVICES.items():
+        if kind == model and gate.lower() == device_gate.lower() and sides == {device_source.lower(), device_drain.lower()}:
+            return name
+    return None
+
+
+def run(deck, folder, netlist, header):
+    """Write the copy and the deck into `folder`, run ngspice there, and return its output."""
+    folder = Path(folder)
+    text = Path(netlist).read_text()
+    (folder / "loop_cells.spice").write_text(text + "\n" + cut_copy(text))
+    body = Path(deck).read_text().splitlines()
+    title, body = body[0], body[1:]
+    (folder / "loop.sp").write_text("\n".join([title, f".include {Path(header).resolve()}", ".include loop_cells.spice", *body]) + "\n")
+    for stale in ("loop.dat",):
+        (folder / stale).unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / "loop_ngspice.txt").write_text(output)
+    problems = [line for line in output.splitlines()
+                if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                             r"unable to open|undefined|could not find", line, re.I)]
+    if done.returncode or problems:
+        raise LoopError(f"ngspice failed on {deck}: {(problems or [f'exit code {done.returncode}'])[0].strip()}")
+    return output
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m autra.loop DECK", file=sys.stderr)
+        return 2
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER") if not os.environ.get(name)]
+    if missing:
+        print(f"loop: {' '.join(missing)} not set", file=sys.stderr)
+        return 1
+    try:
+        output = run(argv[0], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"])
+        figures = measure.rgc_op(output, Path(os.environ["SIGNOFF_DIR"]))
+    except (LoopError, measure.MeasureError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
