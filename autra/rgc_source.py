@@ -1,18 +1,22 @@
 """Regulated-cascode current source: M1 under cascode M2, regulated by a folded-cascode amplifier.
 
-The NMOS rows stand on the substrate inside a p+ ring tied to VSS. M1 fills three rows
-with one finger of its reference M0 at the centre of each, and every row ends in dummies.
-The amplifier's PMOS rows sit above them in NWell inside an n+ ring tied to VDD. Metal3
-straps join the rows, and the ports OUT, VX, IBIAS, VDD and VSS and the probe node X are
-labelled on them.
+Every device is drawn as single fingers on the shared rows of autra.rows. The mirror, three
+NMOS rows at the bottom, holds M1 with M0 spread one finger a row, the sinks MN1 and MN2 at
+the row ends in common-centroid order and MN5, all on one gate net IBIAS and one source net
+VSS. Above it, the PMOS rows stand in NWell inside an n+ ring tied to VDD, and the NMOS
+cascodes, M2 and MCC stand beside them. A p+ ring tied to VSS closes the cell. Metal3 straps
+join the rows, Metal4 joins the straps of nets that the mirror does not carry, and the ports
+OUT, VX, IBIAS, VDD and VSS and the probe node X are labelled on Metal3.
 """
+
+from dataclasses import dataclass
 
 import klayout.db as db
 
 from . import draw
 from .guard_ring import add_ring, implant_margin
 from .kit import ParameterError
-from .rows import PITCH, STRAP_PITCH, TRACK, Block, Unit
+from .rows import STRAP, Block, Unit
 
 PORTS = ["OUT", "VX", "IBIAS", "VDD", "VSS"]
 NMOS = "sg13_lv_nmos"
@@ -40,8 +44,8 @@ DEVICES = {
 }
 
 RING_WIDTH = 0.6
-RING_SPACE = 1.0
-TAP = 0.6
+RING_SPACE = 0.5
+STRAP_PITCH = 0.75
 
 
 class Sizes:
@@ -55,161 +59,234 @@ class Sizes:
         for name, (w, l, fingers) in sizes.items():
             if name not in DEVICES:
                 raise ParameterError("sizes", name, "not a device of rgc_source")
-            if not isinstance(fingers, int) or fingers < 1:
+            if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
                 raise ParameterError(f"{name}.ng", fingers, "must be a positive integer")
             finger = w / fingers
             if abs(round(finger / 0.01) * 0.01 - finger) > 1e-9:
                 raise ParameterError(f"{name}.w", w, f"the finger width {finger:.4g} um is not a multiple of 10 nm")
             self.sizes[name] = (round(finger, 3), l, fingers)
+        for first, second in (("MN1", "MN2"), ("MP1", "MP2"), ("MPL1", "MPL2"), ("MNC1", "MNC2")):
+            if self.sizes[first] != self.sizes[second]:
+                raise ParameterError(f"{second}.ng", self.sizes[second][2],
+                                     f"{first} and {second} are matched, so they must have equal finger counts and sizes")
 
     def units(self, name, count=None):
         model, gate, source, drain = DEVICES[name]
         finger, l, fingers = self.sizes[name]
-        return [Unit(model, finger, l, gate, source, drain) for _ in range(fingers if count is None else count)]
+        return [Unit(model, finger, l, gate, source, drain, device=name) for _ in range(fingers if count is None else count)]
 
     def fingers(self, name):
         return self.sizes[name][2]
 
 
-def _dummy(unit):
-    return Unit(unit.model, unit.w, unit.l, dummy=True)
+def pattern(count):
+    """A B B A A B B A ... of `count` letters; its complement swaps A and B."""
+    return ["A" if (index + 1) % 4 < 2 else "B" for index in range(count)]
 
 
-def _framed(units):
-    return [_dummy(units[0])] + units + [_dummy(units[-1])]
+def ends(first, first_count, second, second_count):
+    """The units of two devices for the left and right ends of a row, in drain-sharing pairs.
+
+    The first device's pairs lean to the left end and the second's to the right, and a
+    finger left over stands outermost, where its drain meets the row's dummy.
+    """
+    first_pairs, first_single = divmod(first_count, 2)
+    second_pairs, second_single = divmod(second_count, 2)
+    left = [first] * first_single + [first] * 2 * ((first_pairs + 1) // 2) + [second] * 2 * (second_pairs // 2)
+    right = [second] * 2 * ((second_pairs + 1) // 2) + [first] * 2 * (first_pairs // 2) + [second] * second_single
+    return left, right
 
 
-def _spread(main, inserts):
-    """`main` units with `inserts` placed symmetrically about the middle."""
-    units = list(main)
-    if not inserts:
-        return units
-    if len(inserts) == 1:
-        units.insert(len(units) // 2, inserts[0])
-        return units
-    step = len(units) / (len(inserts) + 1)
-    for index, unit in enumerate(inserts):
-        units.insert(round(step * (index + 1)) + index, unit)
-    return units
+def mirror_plan(sizes):
+    """For each mirror row, bottom to top: the units before M1, after it, and its M0 and M1 counts."""
+    m0, m1, sinks, mn5 = (sizes.fingers(name) for name in ("M0", "M1", "MN1", "MN5"))
+    if m1 < 2:
+        raise ParameterError("M1.ng", m1, "M1 needs a finger in each outer row of the mirror")
+    outer_m0 = m0 // 3
+    counts_m0 = [outer_m0, m0 - 2 * outer_m0, outer_m0]
+
+    # sink fingers of the lower row; the upper row takes the complement
+    lower_a = (sinks + 1) // 2
+    lower_b = sinks - lower_a
+    sides = [ends("MN1", lower_a, "MN2", lower_b), ends("MN5", mn5, None, 0), ends("MN2", lower_a, "MN1", lower_b)]
+
+    # rows of one length: M1 fills what the others leave
+    others = [len(left) + len(right) + count for (left, right), count in zip(sides, counts_m0)]
+    outer = max(1, min(m1 // 2, (m1 + others[1] - others[0]) // 3))
+    counts_m1 = [outer, m1 - 2 * outer, outer]
+    return [(left, right, count_m0, count_m1) for (left, right), count_m0, count_m1 in zip(sides, counts_m0, counts_m1)]
 
 
-def _interleave(first, second):
-    """A B B A A B ... for two equal lists."""
-    if len(first) != len(second):
-        raise ParameterError("fingers", (len(first), len(second)), "interleaved devices must have equal finger counts")
-    sequence, a, b = [], list(first), list(second)
-    for index in range(len(first) + len(second)):
-        sequence.append(a.pop() if (index + 1) % 4 < 2 else b.pop())
-    return sequence
+def mirror_units(sizes, plan, before):
+    """One mirror row with `before` fingers of M1 left of M0."""
+    left, right, count_m0, count_m1 = plan
+    names = left + ["M1"] * before + ["M0"] * count_m0 + ["M1"] * (count_m1 - before) + right
+    return [sizes.units(name, 1)[0] for name in names]
 
 
-def nmos_rows(sizes, m1_rows=3):
-    """M1 in rows with one M0 finger at each row's centre, the sinks and the cascodes."""
-    m1 = sizes.units("M1")
-    m0 = sizes.units("M0")
-    if len(m0) != m1_rows or len(m1) % m1_rows:
-        raise ParameterError("M0.ng", len(m0), f"M0 needs one finger in each of {m1_rows} rows, "
-                                               f"and M1 ({len(m1)} fingers) an equal share of each")
-    share = len(m1) // m1_rows
-    mirrors = [_spread(m1[index * share:(index + 1) * share], [m0[index]]) for index in range(m1_rows)]
+def mirror_rows(sizes, block):
+    """The mirror's rows, with M0 placed in each so that M0 and M1 share a centroid at the least width.
 
-    # sinks in two rows, the lower one the complement of the upper
-    mn1, mn2 = sizes.units("MN1"), sizes.units("MN2")
-    if len(mn1) != len(mn2):
-        raise ParameterError("MN2.ng", len(mn2), f"the sinks MN1 and MN2 must have equal finger counts ({len(mn1)})")
-    upper = [mn1[0] if index % 4 in (0, 3) else mn2[0] for index in range(len(mn1))]
-    lower = [mn2[0] if unit is mn1[0] else mn1[0] for unit in upper]
-    mn5 = sizes.units("MN5")
-    half = len(mn5) // 2
-    sinks = [upper + mn5[:half], mn5[half:] + lower]
+    The outer rows take the same order, so that the sinks stay crossed. Returns the unit lists
+    and the shift of the middle row against the outer ones.
+    """
+    plan = mirror_plan(sizes)
+    best = None
+    for outer in range(plan[0][3] + 1):
+        lower = block.layout_row(mirror_units(sizes, plan[0], outer))
+        for middle in range(plan[1][3] + 1):
+            centre = block.layout_row(mirror_units(sizes, plan[1], middle))
+            shift = _m0_shift(block, [lower, centre, lower])
+            span = max(lower.width / 2, shift + centre.width / 2) - min(-lower.width / 2, shift - centre.width / 2)
+            key = (round(span, 2), round(abs(shift), 2), abs(outer - plan[0][3] / 2) + abs(middle - plan[1][3] / 2))
+            if best is None or key < best[0]:
+                best = (key, outer, middle, shift)
+    _, outer, middle, shift = best
+    units = [mirror_units(sizes, plan[0], outer), mirror_units(sizes, plan[1], middle), mirror_units(sizes, plan[2], outer)]
+    return units, shift
 
-    cascodes = sizes.units("MN7") + _interleave(sizes.units("MNC1"), sizes.units("MNC2")) + sizes.units("MCC")
-    middle = len(cascodes) // 2 + 1
-    cascodes = cascodes[:middle] + sizes.units("M2") + cascodes[middle:]
-    rows = [(_framed(units), ["X", "IBIAS", "VSS"], ["IBIAS"]) for units in mirrors]
-    rows += [(_framed(units), ["F1", "F2", "PB", "VSS"], ["IBIAS"]) for units in sinks]
-    rows.append((_framed(cascodes), ["OUT", "X", "G2", "F1", "D2", "F2", "VNC", "VSS"], ["G2", "VNC"]))
-    return rows
+
+def _m0_shift(block, rows):
+    """How far the middle row must move off the common axis for M0 and M1 to share a centroid."""
+    for row in rows:
+        row.x0 = -row.width / 2
+
+    def gap(shift):
+        rows[1].x0 = shift - rows[1].width / 2
+        return block.centroid("M0", rows)[0] - block.centroid("M1", rows)[0]
+
+    start = gap(0.0)
+    slope = gap(1.0) - start
+    return -start / slope if abs(slope) > 1e-9 else 0.0
 
 
 def pmos_rows(sizes):
-    tail = sizes.units("MPT")
-    inputs = _interleave(sizes.units("MP1"), sizes.units("MP2"))
-    half = len(tail) // 2
-    loads = sizes.units("MP7") + _interleave(sizes.units("MPL1"), sizes.units("MPL2")) + sizes.units("MP5")
-    return [
-        (_framed(tail[:half] + inputs + tail[half:]), ["F1", "F2", "CS", "VDD"], ["X", "VX", "PB"]),
-        (_framed(loads), ["G2", "D2", "PB", "VNC", "VDD"], ["D2", "PB"]),
-    ]
+    """Two PMOS rows: in each, half of the load mirror and half of the input pair, crossed between
+    the rows, then half of the tail MPT and one of MP5 and MP7."""
+    rows = [[], []]
+    for first, second in (("MPL1", "MPL2"), ("MP1", "MP2")):
+        letters = pattern(sizes.fingers(first))
+        for row, sequence in zip(rows, (letters, ["B" if letter == "A" else "A" for letter in letters])):
+            row.extend(sizes.units(first if letter == "A" else second, 1)[0] for letter in sequence)
+    tail = sizes.fingers("MPT")
+    rows[0].extend(sizes.units("MPT", (tail + 1) // 2) + sizes.units("MP5"))
+    if tail // 2:
+        rows[1].extend(sizes.units("MPT", tail // 2))
+    rows[1].extend(sizes.units("MP7"))
+    return rows
+
+
+def cascode_rows(sizes):
+    """The NMOS of the amplifier and the cascode, one row each, bottom to top."""
+    return [sizes.units("M2"), sizes.units("MCC"), sizes.units("MNC1") + sizes.units("MNC2"), sizes.units("MN7")]
+
+
+@dataclass
+class Floorplan:
+    block: Block
+    mirror: list
+    pmos: list
+    cascodes: list
+    base: float
+    inset: float
+
+
+def floorplan(kit, layout, cell, sizes):
+    """Queue and place every row: the mirror below, the pmos in their ring and the cascodes side by side above it."""
+    block = Block(kit, layout, cell)
+
+    # mirror: lower and upper rows gates up, the middle row down; the sinks' drains either side of VSS
+    mirror_nets = (["F1", "X", "VSS", "IBIAS", "F2", "PB"], ["PB", "X", "VSS", "IBIAS", "F1", "F2"],
+                   ["F2", "X", "VSS", "IBIAS", "F1", "PB"])
+    units, shift = mirror_rows(sizes, block)
+    mirror = [block.add_row(row, gates_up=index != 1, sd_nets=nets, gate_nets=["IBIAS"])
+              for index, (row, nets) in enumerate(zip(units, mirror_nets))]
+    mirror[1].shift = draw.snap(kit, shift)
+
+    # pmos rows face each other across their gate tracks, each input nearest in one row
+    units = pmos_rows(sizes)
+    pmos = [block.add_row(units[0], gates_up=True, sd_nets=["VDD", "G2", "F1", "CS", "F2", "D2", "PB", "VNC"],
+                          gate_nets=["X", "VX", "PB", "D2"]),
+            block.add_row(units[1], gates_up=False, sd_nets=["VDD", "D2", "F2", "CS", "F1", "G2", "PB", "VNC"],
+                          gate_nets=["VX", "X", "PB", "D2"])]
+    units = cascode_rows(sizes)
+    cascodes = [block.add_row(units[0], gates_up=True, gate_nets=["G2"]),
+                block.add_row(units[1], gates_up=False, gate_nets=["G2"]),
+                block.add_row(units[2], gates_up=True, sd_nets=["G2", "F1", "F2", "D2"], gate_nets=["VNC"]),
+                block.add_row(units[3], gates_up=False, gate_nets=["VNC"])]
+
+    # mirror rows at one pitch, so that the middle row holds the centroid in y
+    block.stack(mirror)
+    centres = [row.y(row.height / 2) for row in mirror]
+    lower, upper = centres[1] - centres[0], centres[2] - centres[1]
+    extra = draw.snap(kit, abs(upper - lower), up=True)
+    if extra:
+        mirror[2 if lower > upper else 1].space_below = block.row_space + extra
+    block.stack(mirror)
+
+    inset = implant_margin(kit, "n") + RING_WIDTH + RING_SPACE
+    pmos_width = max(row.width for row in pmos)
+    cascode_width = max(row.width for row in cascodes)
+    top_width = 2 * inset + pmos_width + RING_SPACE + cascode_width
+    left = min(row.left for row in mirror)
+    mirror_width = max(row.right for row in mirror) - left
+    width = max(mirror_width, top_width)
+    for row in mirror:
+        row.x0 += (width - mirror_width) / 2 - left
+    base = max(row.top for row in mirror) + RING_SPACE
+    block.stack(pmos, x=inset, y=base + inset, width=pmos_width, align="left")
+    block.stack(cascodes, x=width - cascode_width, y=base, width=cascode_width, align="right")
+    return Floorplan(block, mirror, pmos, cascodes, base, inset)
 
 
 def rgc_source(kit, layout, sizes, name="rgc_source"):
     """Draw the tail from `sizes` ({device: (w, l, fingers)} in um) and return the new cell."""
     sizes = Sizes(sizes)
     cell = layout.create_cell(name)
-    block = Block(kit, layout, cell)
-    nmos = nmos_rows(sizes)
-    pmos = pmos_rows(sizes)
-    # a substrate tap between every second pair of nmos rows keeps each device within LU.b of a tie
-    bars = []
-    for index, (units, sd_nets, gate_nets) in enumerate(nmos):
-        space = 0.0 if index == 0 else PITCH - TRACK
-        if index and index % 2 == 0:
-            space = TAP + 2 * PITCH
-            bars.append(index)
-        block.add_row(units, sd_nets, gate_nets, space_below=space)
-    well_gap = TAP + PITCH + RING_SPACE + RING_WIDTH + 2 * implant_margin(kit, "n") + RING_SPACE
-    for index, (units, sd_nets, gate_nets) in enumerate(pmos):
-        block.add_row(units, sd_nets, gate_nets, space_below=well_gap if index == 0 else PITCH - TRACK)
-    block.place()
-    ring_net = {NMOS: "VSS", PMOS: "VDD"}
-    block.draw_rows(lambda model: ring_net[model])
+    plan = floorplan(kit, layout, cell, sizes)
+    block, mirror, pmos, cascodes, base = plan.block, plan.mirror, plan.pmos, plan.cascodes, plan.base
+    block.draw_rows()
+    block.implant(pmos)
 
-    # straps, mirrored about the centre where the nets come in pairs
-    centre = (block.left + block.right) / 2
-    slots = {"VSS": -6, "IBIAS": -5, "F1": -4, "X": -3, "OUT": -2, "G2": -1, "VNC": 0,
-             "D2": 1, "PB": 2, "VX": 3, "F2": 4, "VDD": 6}
-    labels = {"OUT", "VX", "IBIAS", "X"}
-    for net, slot in slots.items():
-        if net in ("VSS", "VDD") or (len(block.track_heights(net)) < 2 and net not in labels):
-            continue
-        block.strap(net, centre + slot * STRAP_PITCH, label=net in labels)
-
-    # rings: n+ around the pmos rows, p+ around everything, with tap bars between nmos rows
-    pmos_rows_placed = block.rows[len(nmos):]
-    content = cell.dbbox()
-    pmos_box = db.DBox(content.left, pmos_rows_placed[0].bottom, content.right, content.top)
+    # rings: n+ around the pmos rows, p+ around everything
+    pmos_box = db.DBox(min(row.left for row in pmos), min(row.bottom for row in pmos),
+                       max(row.right for row in pmos), max(row.top for row in pmos))
+    cascode_box = db.DBox(min(row.left for row in cascodes), base, max(row.right for row in cascodes),
+                          max(row.top for row in cascodes))
     n_inner = pmos_box.enlarged(RING_SPACE, RING_SPACE)
     n_outer = add_ring(kit, cell, n_inner, "VDD", "n", RING_WIDTH, label_side="top")
-    well = n_outer.enlarged(implant_margin(kit, "n"), implant_margin(kit, "n"))
-    p_inner = (content + well).enlarged(RING_SPACE, RING_SPACE)
-    p_outer = add_ring(kit, cell, p_inner, "VSS", "p", RING_WIDTH, label_side="bottom")
-    for index in bars:
-        _tap_bar(kit, cell, p_inner, (block.rows[index - 1].top + block.rows[index].bottom) / 2)
-    _tap_bar(kit, cell, p_inner, block.rows[len(nmos) - 1].top + PITCH + TAP / 2)
-
-    # supplies: straps onto their rings
-    vss_x = centre + slots["VSS"] * STRAP_PITCH
-    vdd_x = centre + slots["VDD"] * STRAP_PITCH
-    vss_ring = (p_outer.bottom + p_inner.bottom) / 2
+    well = implant_margin(kit, "n")
+    content = db.DBox(min(row.left for row in block.rows), min(row.bottom for row in block.rows),
+                      max(row.right for row in block.rows), max(row.top for row in block.rows))
+    content += n_outer.enlarged(well, well)
+    p_inner = content.enlarged(RING_SPACE, RING_SPACE)
     vdd_ring = (n_outer.bottom + n_inner.bottom) / 2
-    block.strap("VSS", vss_x, bottom=vss_ring, label=True)
-    block.strap("VDD", vdd_x, bottom=vdd_ring, label=True)
+    vss_ring = p_inner.bottom - RING_WIDTH / 2
+    # straps: each column's own, mirrored where the nets come in pairs; the mirror's tracks run under both
+    columns = {
+        "pmos": (pmos_box, mirror + pmos, ["VX", "F2", "D2", "PB", "VDD", "CS", "IBIAS", "VNC", "G2", "F1", "X"]),
+        "cascode": (cascode_box, mirror + cascodes,
+                    ["OUT", "F2", "D2", "VSS", "VNC", "G2", "F1", "X"]),
+    }
+    joins = {net: draw.snap(kit, base + plan.inset + 0.5 + index * 2 * STRAP_PITCH) for index, net in enumerate(("G2", "D2", "VNC"))}
+    labels = {"OUT", "VX", "IBIAS", "X", "VDD", "VSS"}
+    spots = {}
+    for column, (box, rows, nets) in columns.items():
+        start = draw.snap(kit, (box.left + box.right) / 2 - (len(nets) - 1) / 2 * STRAP_PITCH)
+        for index, net in enumerate(nets):
+            if not block.track_heights(net, rows):
+                continue
+            x = start + index * STRAP_PITCH
+            bottom = {"VDD": vdd_ring, "VSS": vss_ring}.get(net, joins.get(net))
+            block.strap(net, x, rows=rows, bottom=bottom, label=net in labels)
+            labels.discard(net)
+            spots.setdefault(net, []).append(x)
+    for net, y in joins.items():
+        if len(spots.get(net, [])) > 1:
+            block.join(net, spots[net], y)
     block.draw_tracks()
-    for x, y in ((vss_x, vss_ring), (vdd_x, vdd_ring)):
-        box = db.DBox(x - RING_WIDTH / 2, y - RING_WIDTH / 2, x + RING_WIDTH / 2, y + RING_WIDTH / 2)
-        draw.via_stack(kit, cell, "Metal1", "Metal3", box)
+    for net, y in (("VDD", vdd_ring), ("VSS", vss_ring)):
+        x = spots[net][0]
+        draw.via_stack(kit, cell, "Metal1", "Metal3", db.DBox(x - STRAP / 2, y - RING_WIDTH / 2, x + STRAP / 2, y + RING_WIDTH / 2))
+    add_ring(kit, cell, p_inner, "VSS", "p", RING_WIDTH, label_side="bottom")
     return cell
-
-
-def _tap_bar(kit, cell, inner, y):
-    """A p+ tap across the ring at height `y`, joined to the ring by Metal1."""
-    gap = 2 * kit.rule("Act_b")
-    activ = db.DBox(inner.left + gap, y - TAP / 2, inner.right - gap, y + TAP / 2)
-    draw.rect(kit, cell, "Activ.drawing", activ.left, activ.bottom, activ.right, activ.top)
-    # the implant runs into the ring's, because a gap narrower than pSD.b is not allowed
-    margin = implant_margin(kit, "p")
-    draw.rect(kit, cell, "pSD.drawing", inner.left, activ.bottom - margin, inner.right, activ.top + margin)
-    draw.rect(kit, cell, "Metal1.drawing", inner.left, activ.bottom, inner.right, activ.top)
-    inset = kit.rule("Cnt_c")
-    draw.contacts(kit, cell, activ.enlarged(-inset, -inset))

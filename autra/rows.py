@@ -1,9 +1,15 @@
-"""Rows of single-finger devices, strapped on Metal2 tracks and joined across rows by Metal3.
+"""Rows of kit MOS fingers on shared diffusion, strapped on Metal2 tracks and joined across rows by Metal3.
 
-Every unit of a row stands on the same diffusion baseline. Its source and drain strips run
-down on Metal1 to the row's source and drain tracks below it, and its gate runs up in poly to
-the row's gate tracks above it. A vertical Metal3 strap of a net meets every track of that
-net. Tracks are drawn last, each from its leftmost to its rightmost connection.
+A row is a sequence of units. Each unit is turned so that its end strips match those of its
+neighbours where it can, and neighbours of one model and finger width whose facing strips
+carry the same net abut on one strip. Elsewhere the diffusion breaks. Every finger is a
+single-finger PCell placed so that shared strips coincide exactly.
+
+All units of a row stand on one edge, the row's base, and their gates leave on the other
+side to Metal2 gate tracks. Source and drain tracks run over the channel where the fingers
+are wide enough for all of them, else beside the row below the base. A dummy closes each end
+of a row on the end strip, with its gate and outer strip tied to that strip on the base side,
+so that all three of its terminals are one net.
 """
 
 from dataclasses import dataclass, field
@@ -14,41 +20,149 @@ from . import draw
 from .device import Finger
 from .kit import ParameterError
 
-TRACK = 0.5
-PITCH = 0.8
+SD_TRACK = 0.5
+SD_PITCH = 0.8
+GATE_TRACK = 0.3
 STRAP = 0.5
 STRAP_PITCH = 1.0
-GATE_GAP = 0.6
-TRACK_GAP = 0.6
+DUMMY_LENGTH = 1.0
+TYPES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 
 @dataclass
 class Unit:
+    """One device's share of a row: `fingers` fingers of width `w` and length `l` (um)."""
+
     model: str
     w: float
     l: float
     gate: str = ""
     source: str = ""
     drain: str = ""
+    fingers: int = 1
+    device: str = ""
+
+    def strip_nets(self, flipped):
+        first, second = (self.drain, self.source) if flipped else (self.source, self.drain)
+        return [first if index % 2 == 0 else second for index in range(self.fingers + 1)]
+
+
+@dataclass
+class Gate:
+    """A placed finger: its gate centre `x` in row coordinates and the strips on either side."""
+
+    unit: Unit
+    x: float
+    left: int
+    right: int
+    l: float
+    height: float
+    finger: Finger
     dummy: bool = False
+
+
+@dataclass
+class Strip:
+    x: float
+    net: str
+    height: float
+    real: bool = False
 
 
 @dataclass
 class Row:
     units: list
-    space_below: float
-    sd_nets: list
-    gate_nets: list
-    base: float = 0.0
+    gates_up: bool = True
+    dummies: bool = True
+    sd_nets: list = None
+    gate_nets: list = None
+    space_below: float = None
+    shift: float = 0.0
+    name: str = ""
+    gates: list = field(default_factory=list)
+    strips: list = field(default_factory=list)
+    breaks: int = 0
+    width: float = 0.0
     height: float = 0.0
-    tracks: dict = field(default_factory=dict)
-    gate_tracks: dict = field(default_factory=dict)
-    top: float = 0.0
-    bottom: float = 0.0
+    sd_offsets: dict = field(default_factory=dict)
+    gate_offsets: dict = field(default_factory=dict)
+    below: float = 0.0
+    above: float = 0.0
+    x0: float = 0.0
+    base: float = 0.0
+
+    def y(self, u):
+        return self.base + u if self.gates_up else self.base - u
+
+    @property
+    def bottom(self):
+        return self.y(-self.below) if self.gates_up else self.y(self.above)
+
+    @property
+    def top(self):
+        return self.y(self.above) if self.gates_up else self.y(-self.below)
+
+    @property
+    def left(self):
+        return self.x0
+
+    @property
+    def right(self):
+        return self.x0 + self.width
+
+    def islands(self):
+        """Runs of strips that share one diffusion, as index ranges."""
+        runs, start = [], 0
+        for index in range(1, len(self.strips)):
+            if not any(g.left == index - 1 and g.right == index for g in self.gates):
+                runs.append((start, index - 1))
+                start = index
+        runs.append((start, len(self.strips) - 1))
+        return runs
+
+
+def orient(units):
+    """For each unit, whether to turn it (drain first) so that most neighbours share a strip.
+
+    Breaks cost most; a drain strip left alone at the end of a diffusion costs a little,
+    and so does turning a unit, so that ties keep the order as written.
+    """
+    small = 1e-3
+
+    def shares(left, left_flip, right, right_flip):
+        return (left.model == right.model and round(left.w, 3) == round(right.w, 3)
+                and left.strip_nets(left_flip)[-1] == right.strip_nets(right_flip)[0])
+
+    def end_cost(unit, flip, side):
+        net = unit.strip_nets(flip)[side]
+        return small if net == unit.drain and net != unit.source else 0.0
+
+    costs = [{flip: end_cost(units[0], flip, 0) + small * flip * 0.1 for flip in (False, True)}]
+    choices = []
+    for index in range(1, len(units)):
+        previous, unit = units[index - 1], units[index]
+        step, choice = {}, {}
+        for flip in (False, True):
+            options = []
+            for before in (False, True):
+                cost = costs[-1][before]
+                if not shares(previous, before, unit, flip):
+                    cost += 1 + end_cost(previous, before, -1) + end_cost(unit, flip, 0)
+                options.append((cost + small * flip * 0.1, before))
+            step[flip], choice[flip] = min(options, key=lambda option: option[0])
+        costs.append(step)
+        choices.append(choice)
+    last = costs[-1]
+    flip = min((False, True), key=lambda f: last[f] + end_cost(units[-1], f, -1))
+    flips = [flip]
+    for choice in reversed(choices):
+        flip = choice[flip]
+        flips.append(flip)
+    return list(reversed(flips))
 
 
 class Block:
-    """Rows stacked upwards from y = 0, each row given as a list of units."""
+    """Rows of one cell, placed in columns, with the straps that join them."""
 
     def __init__(self, kit, layout, cell):
         self.kit = kit
@@ -56,133 +170,320 @@ class Block:
         self.cell = cell
         self.rows = []
         self.fingers = {}
-        self.gap = draw.snap(kit, max(kit.rule("Act_b"), kit.rule("M1_b")), up=True)
-        self.left = 0.0
-        self.right = 0.0
-        self.straps = {}
         self.reach = {}
+        self.straps = {}
+        self.gap = draw.snap(kit, max(kit.rule("Act_b"), kit.rule("M1_b")), up=True)
+        self.row_space = draw.snap(kit, max(kit.rule("Act_b"), kit.rule("Mn_e"), kit.rule("Gat_b"), kit.rule("M1_e")), up=True)
+        self.pad = draw.pad_size(kit, "Metal1")
+        self.gate_pitch = draw.snap(kit, max(GATE_TRACK, self.pad) + kit.rule("Mn_b"), up=True)
+        contact = kit.rule("Cnt_a")
+        self.tie_contact = (kit.rule("Cnt_e"), kit.rule("Cnt_e") + contact)
+        self.tie_depth = kit.rule("Cnt_e") + contact + kit.rule("Cnt_d")
+        self.endcap = kit.rule("Gat_c")
 
-    def finger(self, unit):
-        key = (unit.model, round(unit.w, 4), round(unit.l, 4))
+    def finger(self, model, w, l):
+        key = (model, round(w, 4), round(l, 4))
         if key not in self.fingers:
-            self.fingers[key] = Finger(self.kit, self.layout, unit.model, unit.w, unit.l)
+            self.fingers[key] = Finger(self.kit, self.layout, model, w, l)
         return self.fingers[key]
 
-    def width_of(self, units):
-        widths = [self.finger(u).active.width() for u in units]
-        return sum(widths) + self.gap * (len(units) - 1)
-
-    def add_row(self, units, sd_nets, gate_nets, space_below=PITCH - TRACK):
-        """Queue a row; `sd_nets` and `gate_nets` give the order of its tracks, nearest the devices first."""
+    def add_row(self, units, gates_up=True, dummies=True, sd_nets=None, gate_nets=None, space_below=None, name=""):
+        """Queue a row and lay it out along x. `sd_nets` and `gate_nets` give the order of its
+        tracks, nearest the gates first; by default they follow the order of the units."""
+        if not units:
+            raise ParameterError("units", units, "a row needs at least one unit")
+        kinds = {TYPES.get(unit.model) for unit in units}
+        if None in kinds or len(kinds) > 1:
+            raise ParameterError("units", sorted({unit.model for unit in units}),
+                                 f"a row holds devices of one type, from {', '.join(TYPES)}")
         for unit in units:
-            if unit.dummy:
-                continue
-            for net in (unit.source, unit.drain):
-                if net not in sd_nets:
-                    raise ParameterError("sd_nets", sd_nets, f"no track for net {net} of a row")
-            if unit.gate not in gate_nets:
-                raise ParameterError("gate_nets", gate_nets, f"no gate track for net {unit.gate} of a row")
-        row = Row(units, space_below, list(sd_nets), list(gate_nets))
+            if isinstance(unit.fingers, bool) or not isinstance(unit.fingers, int) or unit.fingers < 1:
+                raise ParameterError("fingers", unit.fingers, f"unit of {unit.device or unit.model} needs a positive integer")
+        row = self.layout_row(units, gates_up, dummies, space_below, name)
+        nets = list(dict.fromkeys(strip.net for strip in row.strips))
+        gates = list(dict.fromkeys(g.unit.gate for g in row.gates if not g.dummy))
+        row.sd_nets = _order("sd_nets", sd_nets, nets)
+        row.gate_nets = _order("gate_nets", gate_nets, gates)
+        self._heights(row)
         self.rows.append(row)
         return row
 
-    def place(self, y=0.0, x=0.0):
-        """Fix the height of every queued row, from `y` upwards, and centre the rows on one axis."""
-        widest = max(self.width_of(row.units) for row in self.rows)
-        self.left, self.right = x, x + widest
-        for row in self.rows:
-            y += row.space_below
-            row.bottom = y
-            row.base = y + TRACK_GAP + (len(row.sd_nets) - 1) * PITCH + TRACK / 2
-            row.height = max(self.finger(u).active.height() for u in row.units)
-            for index, net in enumerate(row.sd_nets):
-                row.tracks[net] = row.base - TRACK_GAP - index * PITCH
-            gate_base = row.base + row.height + GATE_GAP
-            for index, net in enumerate(row.gate_nets):
-                row.gate_tracks[net] = gate_base + index * PITCH
-            row.top = gate_base + (len(row.gate_nets) - 1) * PITCH + TRACK / 2
+    def layout_row(self, units, gates_up=True, dummies=True, space_below=None, name=""):
+        """A row laid out along x, without queuing it; its gates give the centroids of a trial order."""
+        row = Row(list(units), gates_up, dummies, None, None, space_below, name=name)
+        self._arrange(row)
+        return row
+
+    def _arrange(self, row):
+        flips = orient(row.units)
+        strips, gates = [], []
+        x = 0.0
+        previous = None
+        for unit, flip in zip(row.units, flips):
+            finger = self.finger(unit.model, unit.w, unit.l)
+            half = finger.source.center().x - finger.active.left
+            pitch = finger.drain.center().x - finger.source.center().x
+            height = finger.active.height()
+            nets = unit.strip_nets(flip)
+            shared = (previous is not None and previous[0].model == unit.model
+                      and round(previous[0].w, 3) == round(unit.w, 3) and strips[-1].net == nets[0])
+            if not shared:
+                if strips:
+                    x = strips[-1].x + previous[1] + self.gap + half
+                    row.breaks += 1
+                else:
+                    x = half
+                strips.append(Strip(x, nets[0], height))
+            for index in range(unit.fingers):
+                left = len(strips) - 1
+                strips.append(Strip(strips[-1].x + pitch, nets[index + 1], height))
+                gates.append(Gate(unit, strips[left].x + pitch / 2, left, left + 1, unit.l, height, finger))
+            previous = (unit, half)
+        if row.dummies:
+            for side in (0, -1):
+                end = gates[side]
+                l = min(end.unit.l, DUMMY_LENGTH)
+                finger = self.finger(end.unit.model, end.unit.w, l)
+                pitch = finger.drain.center().x - finger.source.center().x
+                edge = strips[end.left if side == 0 else end.right]
+                dummy = Unit(end.unit.model, end.unit.w, l, edge.net, edge.net, edge.net, device="dummy")
+                if side == 0:
+                    for strip in strips:
+                        strip.x += pitch
+                    for gate in gates:
+                        gate.x += pitch
+                        gate.left += 1
+                        gate.right += 1
+                    strips.insert(0, Strip(edge.x - pitch, edge.net, edge.height))
+                    gates.insert(0, Gate(dummy, edge.x - pitch / 2, 0, 1, l, edge.height, finger, dummy=True))
+                else:
+                    strips.append(Strip(edge.x + pitch, edge.net, edge.height))
+                    gates.append(Gate(dummy, edge.x + pitch / 2, len(strips) - 2, len(strips) - 1, l,
+                                      edge.height, finger, dummy=True))
+        for gate in gates:
+            if not gate.dummy:
+                strips[gate.left].real = strips[gate.right].real = True
+        half = gates[0].finger.source.center().x - gates[0].finger.active.left
+        row.strips, row.gates = strips, gates
+        row.width = strips[-1].x + half
+        row.height = max(gate.height for gate in gates)
+
+    def _heights(self, row):
+        """Track offsets from the base, and how far the row reaches below and above it."""
+        kit = self.kit
+        count = len(row.sd_nets)
+        span = (count - 1) * SD_PITCH + SD_TRACK
+        lowest = min(gate.height for gate in row.gates)
+        base_side = self.tie_depth if row.dummies else self.endcap
+        if span <= lowest + 1e-9:
+            start = (lowest + span) / 2 - SD_TRACK / 2
+        elif span <= row.height + 1e-9:
+            start = span - SD_TRACK / 2
+        else:
+            start = -(base_side + self.row_space + SD_TRACK / 2)
+        offsets = [start - index * SD_PITCH for index in range(count)]
+        below = max(base_side, -(offsets[-1] - SD_TRACK / 2)) if offsets else base_side
+        row.sd_offsets = {net: draw.snap(kit, offset) for net, offset in zip(row.sd_nets, offsets)}
+        first_gate = row.height + kit.rule("M1_b") + max(GATE_TRACK, self.pad) / 2
+        if offsets:
+            first_gate = max(first_gate, max(offsets) + SD_TRACK / 2 + self.row_space + GATE_TRACK / 2)
+        row.gate_offsets = {net: draw.snap(kit, first_gate + index * self.gate_pitch, up=True)
+                            for index, net in enumerate(row.gate_nets)}
+        if row.gate_offsets:
+            row.above = max(row.gate_offsets.values()) + max(GATE_TRACK, self.pad) / 2
+        else:
+            row.above = row.height + self.endcap
+        row.below = draw.snap(kit, below, up=True)
+
+    def stack(self, rows, x=0.0, y=0.0, width=None, align="centre"):
+        """Place `rows` upwards from `y` within `width` from `x`; returns the top of the last row.
+
+        A row whose gates face down onto a row whose gates face up shares their farthest gate
+        track when both name the same net there.
+        """
+        widest = max(row.width for row in rows) if width is None else width
+        previous = None
+        for index, row in enumerate(rows):
+            space = row.space_below if row.space_below is not None else (0.0 if index == 0 else self.row_space)
+            slack = widest - row.width
+            offset = {"centre": slack / 2, "left": 0.0, "right": slack}[align]
+            row.x0 = draw.snap(self.kit, x + offset + row.shift)
+            if row.space_below is None and self._shares_track(previous, row):
+                row.base = previous.y(previous.gate_offsets[previous.gate_nets[-1]]) + row.gate_offsets[row.gate_nets[-1]]
+            else:
+                y += space
+                row.base = draw.snap(self.kit, y + row.below if row.gates_up else y + row.above, up=True)
             y = row.top
+            previous = row
         return y
 
-    def draw_rows(self, ring_net_of):
-        """Draw units, strips and gates; `ring_net_of(model)` names a dummy's net."""
-        for row in self.rows:
-            start = self.left + (self.right - self.left - self.width_of(row.units)) / 2
-            x = start
-            for unit in row.units:
-                finger = self.finger(unit)
-                self._draw_unit(row, unit, finger, x - finger.active.left, ring_net_of(unit.model))
-                x += finger.active.width() + self.gap
+    def _shares_track(self, lower, upper):
+        """Whether two facing rows can land their gates on one track: same farthest net, and
+        every pair of their contacts on it either coincides or clears the landing spacing."""
+        if lower is None or not lower.gates_up or upper.gates_up or not lower.gate_nets or not upper.gate_nets:
+            return False
+        net = lower.gate_nets[-1]
+        if upper.gate_nets[-1] != net:
+            return False
+        clear = max(GATE_TRACK, self.pad) + self.kit.rule("V1_b")
+        for low in (lower.x0 + g.x for g in lower.gates if not g.dummy and g.unit.gate == net):
+            for high in (upper.x0 + g.x for g in upper.gates if not g.dummy and g.unit.gate == net):
+                if 1e-6 < abs(low - high) < clear:
+                    return False
+        return True
+
+    def join(self, net, xs, y):
+        """A Metal4 bar at height `y` joining the Metal3 straps of `net` at `xs`."""
+        kit, cell = self.kit, self.cell
+        left, right = min(xs) - STRAP / 2, max(xs) + STRAP / 2
+        draw.rect(kit, cell, "Metal4.drawing", left, y - STRAP / 2, right, y + STRAP / 2)
+        for x in xs:
+            if not any(abs(sx - x) < 1e-6 and low <= y - STRAP / 2 and y + STRAP / 2 <= high
+                       for sx, low, high in self.straps.get(net, [])):
+                raise ParameterError("net", net, f"has no strap at x = {x:.3f} that reaches y = {y:.3f}")
+            draw.vias(kit, cell, "Metal3", db.DBox(x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2))
+
+    def centroid(self, device, rows=None):
+        """The mean gate centre of a device's fingers, weighted by gate area."""
+        total = sx = sy = 0.0
+        for row in rows or self.rows:
+            for gate in row.gates:
+                if gate.dummy or gate.unit.device != device:
+                    continue
+                area = gate.l * gate.height
+                total += area
+                sx += area * (row.x0 + gate.x)
+                sy += area * row.y(gate.height / 2)
+        if not total:
+            raise ParameterError("device", device, "has no finger in these rows")
+        return sx / total, sy / total
+
+    def draw_rows(self, rows=None):
+        for row in rows or self.rows:
+            self._draw_row(row)
 
     def _reach(self, y, x):
         self.reach.setdefault(round(y, 4), []).append(x)
 
-    def draw_tracks(self):
-        """Each track, from its leftmost to its rightmost connection."""
-        for row in self.rows:
-            for net, y in list(row.tracks.items()) + list(row.gate_tracks.items()):
-                xs = self.reach.get(round(y, 4))
-                if not xs:
-                    raise ParameterError("net", net, "has a track that nothing connects to")
-                draw.wire(self.kit, self.cell, "Metal2", (min(xs), y), (max(xs), y), TRACK)
+    def _rect(self, layer, row, x1, u1, x2, u2):
+        y1, y2 = row.y(u1), row.y(u2)
+        return draw.rect(self.kit, self.cell, layer, row.x0 + x1, min(y1, y2), row.x0 + x2, max(y1, y2))
 
-    def _draw_unit(self, row, unit, finger, x, ring_net):
+    def _draw_row(self, row):
         kit, cell = self.kit, self.cell
-        cell.insert(db.DCellInstArray(finger.cell.cell_index(), db.DTrans(db.DVector(x, row.base - finger.active.bottom))))
-        dy = row.base - finger.active.bottom
-        gate = finger.gate.moved(x, dy)
-        source = finger.source.moved(x, dy)
-        drain = finger.drain.moved(x, dy)
-        pad = draw.pad_size(kit, "Metal1")
-        gate_x = gate.center().x
-        gate_net = ring_net if unit.dummy else unit.gate
-        gate_y = row.gate_tracks[row.gate_nets[0]] if unit.dummy else row.gate_tracks[gate_net]
-        top = max(row.gate_tracks.values()) + TRACK / 2
+        pad = self.pad
+        for gate in row.gates:
+            finger = gate.finger
+            origin_x = row.x0 + row.strips[gate.left].x - finger.source.center().x
+            origin_y = row.base - finger.active.bottom if row.gates_up else row.base - gate.height - finger.active.bottom
+            cell.insert(db.DCellInstArray(finger.cell.cell_index(), db.DTrans(db.DVector(origin_x, origin_y))))
 
-        draw.rect(kit, cell, "GatPoly.drawing", gate.left, gate.top - 0.01, gate.right, top)
-        draw.poly_contact(kit, cell, gate_x, gate_y, gate.width())
-        lowest = min(row.tracks.values()) - TRACK / 2
-        nets = ((source, ring_net if unit.dummy else unit.source), (drain, ring_net if unit.dummy else unit.drain))
-        for strip, net in nets:
-            draw.rect(kit, cell, "Metal1.drawing", strip.left, lowest, strip.right, strip.bottom + 0.1)
-            y = row.tracks[net]
-            box = db.DBox(strip.center().x - pad / 2, y - TRACK / 2, strip.center().x + pad / 2, y + TRACK / 2)
+        # gates
+        for gate in row.gates:
+            if gate.dummy:
+                self._tie(row, gate)
+                continue
+            u = row.gate_offsets[gate.unit.gate]
+            self._rect("GatPoly.drawing", row, gate.x - gate.l / 2, gate.height, gate.x + gate.l / 2, u)
+            y = row.y(u)
+            draw.poly_contact(kit, cell, row.x0 + gate.x, y, gate.l)
+            box = db.DBox(row.x0 + gate.x - pad / 2, y - pad / 2, row.x0 + gate.x + pad / 2, y + pad / 2)
             draw.rect(kit, cell, "Metal1.drawing", box.left, box.bottom, box.right, box.top)
             draw.vias(kit, cell, "Metal1", box)
-            self._reach(y, strip.center().x)
+            self._reach(y, row.x0 + gate.x)
 
-        if unit.dummy:
-            # gate, source and drain of a dummy joined on Metal1 above the channel
-            for strip in (source, drain):
-                draw.rect(kit, cell, "Metal1.drawing", strip.left, strip.top - 0.1, strip.right, gate_y + TRACK / 2)
-            draw.rect(kit, cell, "Metal1.drawing", source.left, gate_y - TRACK / 2, drain.right, gate_y + TRACK / 2)
-            return
-        box = db.DBox(gate_x - pad / 2, gate_y - TRACK / 2, gate_x + pad / 2, gate_y + TRACK / 2)
-        draw.rect(kit, cell, "Metal1.drawing", box.left, box.bottom, box.right, box.top)
-        draw.vias(kit, cell, "Metal1", box)
-        self._reach(gate_y, gate_x)
+        # strips onto their tracks
+        for strip in row.strips:
+            if not strip.real:
+                continue
+            u = row.sd_offsets[strip.net]
+            half = 0.08
+            low, high = min(0.0, u - pad / 2), max(strip.height, u + pad / 2)
+            if low < 0 or high > strip.height:
+                self._rect("Metal1.drawing", row, strip.x - half, low, strip.x + half, high)
+            # a landing closer than the metal spacing to the strip's end runs on to it, leaving no notch
+            space = kit.rule("M1_b")
+            bottom = 0.0 if 0 < u - pad / 2 < space else u - pad / 2
+            top = strip.height if 0 < strip.height - (u + pad / 2) < space else u + pad / 2
+            self._rect("Metal1.drawing", row, strip.x - pad / 2, bottom, strip.x + pad / 2, top)
+            y = row.y(u)
+            box = db.DBox(row.x0 + strip.x - pad / 2, y - pad / 2, row.x0 + strip.x + pad / 2, y + pad / 2)
+            draw.vias(kit, cell, "Metal1", box)
+            self._reach(y, row.x0 + strip.x)
 
-    def track_heights(self, net):
+    def _tie(self, row, gate):
+        """Gate and outer strip of a dummy joined to its inner strip on Metal1 below the base."""
+        kit, cell = self.kit, self.cell
+        strips = (row.strips[gate.left], row.strips[gate.right])
+        near, far = self.tie_contact
+        contact = kit.rule("Cnt_a")
+        enclosure = kit.rule("Cnt_d")
+        landing = max(gate.l, contact + 2 * enclosure)
+        self._rect("GatPoly.drawing", row, gate.x - gate.l / 2, -self.tie_depth, gate.x + gate.l / 2, 0.0)
+        self._rect("GatPoly.drawing", row, gate.x - landing / 2, -self.tie_depth, gate.x + landing / 2, -near + enclosure)
+        self._rect("Cont.drawing", row, gate.x - contact / 2, -far, gate.x + contact / 2, -near)
+        self._rect("Metal1.drawing", row, strips[0].x - 0.08, -(far + kit.rule("M1_c1")), strips[1].x + 0.08, 0.0)
+
+    def implant(self, rows):
+        """One pSD box over PMOS rows and the gaps between them, which no PCell implant closes."""
+        margin = self.kit.rule("pSD_c")
+        left = min(row.left for row in rows) - margin
+        right = max(row.right for row in rows) + margin
+        bottom = min(row.bottom for row in rows)
+        top = max(row.top for row in rows)
+        return draw.rect(self.kit, self.cell, "pSD.drawing", left, bottom, right, top)
+
+    def track_heights(self, net, rows=None):
         heights = []
-        for row in self.rows:
-            for tracks in (row.tracks, row.gate_tracks):
-                if net in tracks:
-                    heights.append(tracks[net])
+        for row in rows or self.rows:
+            if net in row.sd_offsets:
+                heights.append(("sd", row.y(row.sd_offsets[net])))
+            if net in row.gate_offsets:
+                heights.append(("gate", row.y(row.gate_offsets[net])))
         return heights
 
-    def strap(self, net, x, bottom=None, top=None, label=False):
-        """A vertical Metal3 strap of `net` at `x`, with a via onto every track of that net."""
-        heights = self.track_heights(net)
+    def strap(self, net, x, rows=None, bottom=None, top=None, label=False):
+        """A vertical Metal3 strap of `net` at `x`, with a via onto every track of that net in `rows`."""
+        heights = self.track_heights(net, rows)
         if not heights and (bottom is None or top is None):
             raise ParameterError("net", net, "has no track to strap")
-        low = min(heights + ([bottom] if bottom is not None else [])) - TRACK / 2
-        high = max(heights + ([top] if top is not None else [])) + TRACK / 2
+        ys = [y for _, y in heights]
+        low = min(ys + ([bottom] if bottom is not None else [])) - SD_TRACK / 2
+        high = max(ys + ([top] if top is not None else [])) + SD_TRACK / 2
         draw.rect(self.kit, self.cell, "Metal3.drawing", x - STRAP / 2, low, x + STRAP / 2, high)
-        for y in heights:
-            draw.vias(self.kit, self.cell, "Metal2", db.DBox(x - STRAP / 2, y - TRACK / 2, x + STRAP / 2, y + TRACK / 2))
+        for kind, y in heights:
+            width = SD_TRACK if kind == "sd" else GATE_TRACK
+            draw.vias(self.kit, self.cell, "Metal2", db.DBox(x - STRAP / 2, y - width / 2, x + STRAP / 2, y + width / 2))
             self._reach(y, x)
-        self.straps[net] = (x, low, high)
+        self.straps.setdefault(net, []).append((x, low, high))
         if label:
-            y = heights[0]
-            draw.pin(self.kit, self.cell, "Metal3", db.DBox(x - STRAP / 2, y - TRACK / 2, x + STRAP / 2, y + TRACK / 2), net)
+            kind, y = heights[0] if heights else ("sd", bottom)
+            width = SD_TRACK if kind == "sd" else GATE_TRACK
+            draw.pin(self.kit, self.cell, "Metal3", db.DBox(x - STRAP / 2, y - width / 2, x + STRAP / 2, y + width / 2), net)
         return low, high
+
+    def draw_tracks(self, rows=None):
+        """Each track, from its leftmost to its rightmost connection."""
+        for row in rows or self.rows:
+            for kind, offsets in (("sd", row.sd_offsets), ("gate", row.gate_offsets)):
+                width = SD_TRACK if kind == "sd" else GATE_TRACK
+                for net, u in offsets.items():
+                    y = row.y(u)
+                    xs = self.reach.get(round(y, 4))
+                    if not xs:
+                        raise ParameterError("net", net, "has a track that nothing connects to")
+                    low, high = min(xs), max(xs)
+                    short = self.kit.rule("Mn_d") / width - width - (high - low)
+                    if short > 0:
+                        low, high = low - short / 2, high + short / 2
+                    draw.wire(self.kit, self.cell, "Metal2", (draw.snap(self.kit, low), y),
+                              (draw.snap(self.kit, high), y), width)
+
+
+def _order(name, given, nets):
+    if given is None:
+        return nets
+    missing = [net for net in nets if net not in given]
+    if missing:
+        raise ParameterError(name, list(given), f"no track for net {missing[0]} of a row")
+    return [net for net in given if net in nets]

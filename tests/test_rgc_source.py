@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from autra import build, rgc_source as rgc, schematic
@@ -19,28 +20,65 @@ def test_ports_and_probe_are_labelled(kit, layout):
     assert labels == set(rgc.PORTS) | {"X"}
 
 
+def _plan(kit, layout, given=None):
+    cell = layout.create_cell("plan")
+    return rgc.floorplan(kit, layout, cell, rgc.Sizes(given or sizes()))
+
+
 def test_every_finger_and_a_dummy_at_each_row_end(kit, layout):
     cell = rgc.rgc_source(kit, layout, sizes())
     fingers = sum(size[2] for size in sizes().values())
-    rows = len(rgc.nmos_rows(rgc.Sizes(sizes()))) + len(rgc.pmos_rows(rgc.Sizes(sizes())))
-    assert len(list(cell.each_inst())) == fingers + 2 * rows
+    plan = _plan(kit, layout)
+    rows = plan.mirror + plan.pmos + plan.cascodes
+    assert len(list(cell.each_inst())) == fingers + 2 * len(rows)
+    for row in rows:
+        assert row.gates[0].dummy and row.gates[-1].dummy
+        assert not any(gate.dummy for gate in row.gates[1:-1])
 
 
-def test_m0_spread_one_finger_a_row(kit):
-    rows = rgc.nmos_rows(rgc.Sizes(sizes()))[:3]
-    for units, _, _ in rows:
-        drains = [unit.drain for unit in units if not unit.dummy]
-        assert drains.count("IBIAS") == 1
-        assert drains.index("IBIAS") in (len(drains) // 2, (len(drains) - 1) // 2)
+def test_m0_spread_one_finger_a_row(kit, layout):
+    for row in _plan(kit, layout).mirror:
+        assert [gate.unit.device for gate in row.gates].count("M0") == 1
 
 
-def test_sinks_share_a_centroid():
-    sinks = rgc.nmos_rows(rgc.Sizes(sizes()))[3:5]
-    for net in ("F1", "F2"):
-        places = [(x, y) for y, (units, _, _) in enumerate(sinks)
-                  for x, unit in enumerate(u for u in units if not u.dummy and u.drain in ("F1", "F2"))
-                  if unit.drain == net]
-        assert sum(y for _, y in places) / len(places) == pytest.approx(0.5)
+@pytest.mark.parametrize("first, second", [("M0", "M1"), ("MN1", "MN2"), ("MP1", "MP2"), ("MPL1", "MPL2")])
+def test_matched_devices_share_a_centroid(kit, layout, first, second):
+    plan = _plan(kit, layout)
+    one, other = plan.block.centroid(first), plan.block.centroid(second)
+    assert one == pytest.approx(other, abs=0.01)
+
+
+def test_mirror_shares_its_strips(kit, layout):
+    # one break a row, where the lone drain of M0 meets that of M1
+    for row in _plan(kit, layout).mirror:
+        assert row.breaks == 1
+
+
+def test_other_finger_counts_draw(kit, layout):
+    # a quarter-size amplifier under the same M0 and M1
+    small = sizes()
+    small.update({"M2": (5.0, 0.25, 1), "MP1": (12.0, 0.5, 2), "MP2": (12.0, 0.5, 2), "MPT": (8.0, 1.0, 1),
+                  "MN1": (20.0, 1.2, 2), "MN2": (20.0, 1.2, 2), "MNC1": (4.0, 0.5, 1), "MNC2": (4.0, 0.5, 1),
+                  "MPL1": (4.0, 6.0, 1), "MPL2": (4.0, 6.0, 1), "MCC": (2.0, 1.6, 1), "MN5": (10.0, 1.2, 1)})
+    cell = rgc.rgc_source(kit, layout, small)
+    assert len(list(cell.each_inst())) > sum(size[2] for size in small.values())
+    plan = _plan(kit, layout, small)
+    assert plan.block.centroid("M0") == pytest.approx(plan.block.centroid("M1"), abs=0.01)
+
+
+def test_every_nmos_within_latch_up_reach_of_a_tie(kit, layout):
+    cell = rgc.rgc_source(kit, layout, sizes())
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(kit.layer(layout, name))).merged()
+
+    activ, poly, psd, nwell = (region(name) for name in ("Activ.drawing", "GatPoly.drawing", "pSD.drawing", "NWell.drawing"))
+    gates = (activ & poly) - nwell
+    ties = (activ - poly.interacting(activ)).interacting(psd) & psd
+    ties = activ.not_interacting(poly) & psd - nwell
+    reach = ties.sized(int(kit.rule("LU_b") / layout.dbu))
+    assert not gates.is_empty()
+    assert (gates - reach).is_empty()
 
 
 def test_missing_device_refused(kit, layout):
@@ -64,17 +102,17 @@ def test_off_grid_finger_refused(kit, layout):
         rgc.rgc_source(kit, layout, odd)
 
 
-def test_m0_must_match_the_rows(kit, layout):
+def test_m1_needs_a_finger_in_each_outer_row(kit, layout):
     wrong = sizes()
-    wrong["M0"] = (40.0, 1.2, 4)
-    with pytest.raises(ParameterError, match="M0 needs one finger in each of 3 rows"):
+    wrong["M1"] = (10.0, 1.2, 1)
+    with pytest.raises(ParameterError, match=r"M1.ng=1: M1 needs a finger in each outer row"):
         rgc.rgc_source(kit, layout, wrong)
 
 
 def test_unequal_sinks_refused(kit, layout):
     wrong = sizes()
     wrong["MN2"] = (70.0, 1.2, 7)
-    with pytest.raises(ParameterError, match="MN1 and MN2 must have equal finger counts"):
+    with pytest.raises(ParameterError, match="MN2.ng=7: MN1 and MN2 are matched"):
         rgc.rgc_source(kit, layout, wrong)
 
 

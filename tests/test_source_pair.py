@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from autra import source_pair as sp
@@ -94,3 +95,14 @@ def test_straps_mirror_about_the_centre(kit, layout):
     assert texts["DA"] + texts["DB"] == pytest.approx(2 * centre)
     assert texts["GA"] + texts["GB"] == pytest.approx(2 * centre)
     assert ring.center().x == pytest.approx(centre)
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6])
+def test_each_row_is_one_diffusion(kit, layout, fingers):
+    cell = sp.source_pair(kit, layout, w=10.0 * fingers, l=0.5, fingers=fingers)
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(kit.layer(layout, name))).merged()
+
+    diffusions = region("Activ.drawing").interacting(region("GatPoly.drawing"))
+    assert diffusions.count() == 2
