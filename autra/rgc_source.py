@@ -9,7 +9,7 @@ join the rows, Metal4 joins the straps of nets that the mirror does not carry, a
 OUT, VX, IBIAS, VDD and VSS and the probe node X are labelled on Metal3.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
@@ -189,6 +189,8 @@ class Floorplan:
     cascodes: list
     base: float
     inset: float
+    inner: db.DBox = None
+    bars: list = field(default_factory=list)
 
 
 def floorplan(kit, layout, cell, sizes):
@@ -215,16 +217,32 @@ def floorplan(kit, layout, cell, sizes):
                 block.add_row(units[2], gates_up=True, sd_nets=["G2", "F1", "F2", "D2"], gate_nets=["VNC"]),
                 block.add_row(units[3], gates_up=False, gate_nets=["VNC"])]
 
+    # a substrate tap bar goes in only where some nmos gate would lie beyond LU.b of the ring
+    plan = Floorplan(block, mirror, pmos, cascodes, 0.0, implant_margin(kit, "n") + RING_WIDTH + RING_SPACE)
+    for bars in ((), ("mirror",), ("mirror", "top")):
+        _place(kit, plan, bars)
+        if _farthest_from_ties(kit, plan) <= kit.rule("LU_b") - 0.5:
+            return plan
+    raise ParameterError("sizes", sorted(sizes.sizes), "no place for substrate taps keeps every nmos within LU.b")
+
+
+def _place(kit, plan, bars):
+    block, mirror, pmos, cascodes = plan.block, plan.mirror, plan.pmos, plan.cascodes
+    slot = block.row_space + tap_width(kit) + block.row_space
+
     # mirror rows at one pitch, so that the middle row holds the centroid in y
+    mirror[1].space_below = None
+    mirror[2].space_below = block.row_space + slot if "mirror" in bars else None
     block.stack(mirror)
     centres = [row.y(row.height / 2) for row in mirror]
     lower, upper = centres[1] - centres[0], centres[2] - centres[1]
     extra = draw.snap(kit, abs(upper - lower), up=True)
     if extra:
-        mirror[2 if lower > upper else 1].space_below = block.row_space + extra
+        row = mirror[2 if lower > upper else 1]
+        row.space_below = (row.space_below or block.row_space) + extra
     block.stack(mirror)
 
-    inset = implant_margin(kit, "n") + RING_WIDTH + RING_SPACE
+    inset = plan.inset
     pmos_width = max(row.width for row in pmos)
     cascode_width = max(row.width for row in cascodes)
     top_width = 2 * inset + pmos_width + RING_SPACE + cascode_width
@@ -232,11 +250,56 @@ def floorplan(kit, layout, cell, sizes):
     mirror_width = max(row.right for row in mirror) - left
     width = max(mirror_width, top_width)
     for row in mirror:
-        row.x0 += (width - mirror_width) / 2 - left
-    base = max(row.top for row in mirror) + RING_SPACE
-    block.stack(pmos, x=inset, y=base + inset, width=pmos_width, align="left")
-    block.stack(cascodes, x=width - cascode_width, y=base, width=cascode_width, align="right")
-    return Floorplan(block, mirror, pmos, cascodes, base, inset)
+        row.x0 = draw.snap(kit, row.x0 + (width - mirror_width) / 2 - left)
+    mirror_top = max(row.top for row in mirror)
+    base = mirror_top + (slot + RING_SPACE if "top" in bars else RING_SPACE)
+    pmos_top = block.stack(pmos, x=inset, y=base + inset, width=pmos_width, align="left")
+    cascode_top = block.stack(cascodes, x=width - cascode_width, y=base, width=cascode_width, align="right")
+    plan.base = base
+    content = db.DBox(min(row.left for row in block.rows), min(row.bottom for row in block.rows),
+                      max(row.right for row in block.rows), cascode_top)
+    content += db.DBox(0.0, base, 2 * inset + pmos_width, pmos_top + inset)
+    plan.inner = content.enlarged(RING_SPACE, RING_SPACE)
+    plan.bars = []
+    if "mirror" in bars:
+        plan.bars.append(draw.snap(kit, (mirror[1].top + mirror[2].bottom) / 2))
+    if "top" in bars:
+        plan.bars.append(draw.snap(kit, mirror_top + block.row_space + tap_width(kit) / 2))
+
+
+def tap_width(kit):
+    return draw.snap(kit, kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"), up=True)
+
+
+def _farthest_from_ties(kit, plan):
+    """The farthest that any point of an nmos gate lies from the ring or a tap bar."""
+    inner, half = plan.inner, tap_width(kit) / 2
+    worst = 0.0
+    for row in plan.mirror + plan.cascodes:
+        for gate in row.gates:
+            x = row.x0 + gate.x
+            low, high = sorted((row.y(0.0), row.y(gate.height)))
+            steps = max(1, int((high - low) / 0.25))
+            for y in (low + (high - low) * index / steps for index in range(steps + 1)):
+                for px in (x - gate.l / 2, x + gate.l / 2):
+                    reach = min(px - inner.left, inner.right - px, y - inner.bottom, inner.top - y,
+                                *(abs(y - bar) - half for bar in plan.bars))
+                    worst = max(worst, reach)
+    return worst
+
+
+def _tap_bar(kit, cell, inner, y):
+    """A p+ tap across the ring at height `y`, joined to the ring by Metal1."""
+    half = tap_width(kit) / 2
+    gap = 2 * kit.rule("Act_b")
+    activ = db.DBox(inner.left + gap, y - half, inner.right - gap, y + half)
+    draw.rect(kit, cell, "Activ.drawing", activ.left, activ.bottom, activ.right, activ.top)
+    # the implant runs into the ring's, because a gap narrower than pSD.b is not allowed
+    margin = implant_margin(kit, "p")
+    draw.rect(kit, cell, "pSD.drawing", inner.left, activ.bottom - margin, inner.right, activ.top + margin)
+    draw.rect(kit, cell, "Metal1.drawing", inner.left, activ.bottom, inner.right, activ.top)
+    inset = kit.rule("Cnt_c")
+    draw.contacts(kit, cell, activ.enlarged(-inset, -inset))
 
 
 def rgc_source(kit, layout, sizes, name="rgc_source"):
@@ -255,11 +318,7 @@ def rgc_source(kit, layout, sizes, name="rgc_source"):
                           max(row.top for row in cascodes))
     n_inner = pmos_box.enlarged(RING_SPACE, RING_SPACE)
     n_outer = add_ring(kit, cell, n_inner, "VDD", "n", RING_WIDTH, label_side="top")
-    well = implant_margin(kit, "n")
-    content = db.DBox(min(row.left for row in block.rows), min(row.bottom for row in block.rows),
-                      max(row.right for row in block.rows), max(row.top for row in block.rows))
-    content += n_outer.enlarged(well, well)
-    p_inner = content.enlarged(RING_SPACE, RING_SPACE)
+    p_inner = plan.inner
     vdd_ring = (n_outer.bottom + n_inner.bottom) / 2
     vss_ring = p_inner.bottom - RING_WIDTH / 2
     # straps: each column's own, mirrored where the nets come in pairs; the mirror's tracks run under both
@@ -289,4 +348,6 @@ def rgc_source(kit, layout, sizes, name="rgc_source"):
         x = spots[net][0]
         draw.via_stack(kit, cell, "Metal1", "Metal3", db.DBox(x - STRAP / 2, y - RING_WIDTH / 2, x + STRAP / 2, y + RING_WIDTH / 2))
     add_ring(kit, cell, p_inner, "VSS", "p", RING_WIDTH, label_side="bottom")
+    for y in plan.bars:
+        _tap_bar(kit, cell, p_inner, y)
     return cell

@@ -124,10 +124,10 @@ class Row:
 def orient(units):
     """For each unit, whether to turn it (drain first) so that most neighbours share a strip.
 
-    Breaks cost most; a drain strip left alone at the end of a diffusion costs a little,
-    and so does turning a unit, so that ties keep the order as written.
+    Breaks cost most. A drain strip left alone at the end of a diffusion costs a little, and
+    turning a unit less, so that ties keep the order as written.
     """
-    small = 1e-3
+    lone, turn = 1e-3, 1e-4
 
     def shares(left, left_flip, right, right_flip):
         return (left.model == right.model and round(left.w, 3) == round(right.w, 3)
@@ -135,25 +135,23 @@ def orient(units):
 
     def end_cost(unit, flip, side):
         net = unit.strip_nets(flip)[side]
-        return small if net == unit.drain and net != unit.source else 0.0
+        return lone if net == unit.drain and net != unit.source else 0.0
 
-    costs = [{flip: end_cost(units[0], flip, 0) + small * flip * 0.1 for flip in (False, True)}]
+    costs = [{flip: end_cost(units[0], flip, 0) + turn * flip for flip in (False, True)}]
     choices = []
-    for index in range(1, len(units)):
-        previous, unit = units[index - 1], units[index]
+    for previous, unit in zip(units, units[1:]):
         step, choice = {}, {}
         for flip in (False, True):
             options = []
             for before in (False, True):
-                cost = costs[-1][before]
+                cost = costs[-1][before] + turn * flip
                 if not shares(previous, before, unit, flip):
                     cost += 1 + end_cost(previous, before, -1) + end_cost(unit, flip, 0)
-                options.append((cost + small * flip * 0.1, before))
+                options.append((cost, before))
             step[flip], choice[flip] = min(options, key=lambda option: option[0])
         costs.append(step)
         choices.append(choice)
-    last = costs[-1]
-    flip = min((False, True), key=lambda f: last[f] + end_cost(units[-1], f, -1))
+    flip = min((False, True), key=lambda f: costs[-1][f] + end_cost(units[-1], f, -1))
     flips = [flip]
     for choice in reversed(choices):
         flip = choice[flip]
@@ -325,10 +323,24 @@ class Block:
         net = lower.gate_nets[-1]
         if upper.gate_nets[-1] != net:
             return False
-        clear = max(GATE_TRACK, self.pad) + self.kit.rule("V1_b")
-        for low in (lower.x0 + g.x for g in lower.gates if not g.dummy and g.unit.gate == net):
-            for high in (upper.x0 + g.x for g in upper.gates if not g.dummy and g.unit.gate == net):
-                if 1e-6 < abs(low - high) < clear:
+        landing = max(GATE_TRACK, self.pad)
+        clear = landing + self.kit.rule("V1_b")
+        space = self.kit.rule("Gat_b")
+        ends = {}
+        for row in (lower, upper):
+            on = [(row.x0 + g.x, max(g.l, landing)) for g in row.gates if not g.dummy and g.unit.gate == net]
+            off = [(row.x0 + g.x, g.l) for g in row.gates if g.dummy or g.unit.gate != net]
+            ends[row.gates_up] = (on, off)
+        for (on, _), (other_on, other_off) in ((ends[True], ends[False]), (ends[False], ends[True])):
+            for x, width in on:
+                for other, other_width in other_on:
+                    gap = abs(x - other)
+                    if 1e-6 < gap < clear:
+                        return False
+                    if (width + other_width) / 2 <= gap < (width + other_width) / 2 + space:
+                        return False
+                # the other row's gate ends that stop short of the track still reach its landings
+                if any(abs(x - other) < (width + l) / 2 + space for other, l in other_off):
                     return False
         return True
 
@@ -397,7 +409,7 @@ class Block:
             if not strip.real:
                 continue
             u = row.sd_offsets[strip.net]
-            half = 0.08
+            half = row.gates[0].finger.source.width() / 2
             low, high = min(0.0, u - pad / 2), max(strip.height, u + pad / 2)
             if low < 0 or high > strip.height:
                 self._rect("Metal1.drawing", row, strip.x - half, low, strip.x + half, high)
@@ -422,7 +434,8 @@ class Block:
         self._rect("GatPoly.drawing", row, gate.x - gate.l / 2, -self.tie_depth, gate.x + gate.l / 2, 0.0)
         self._rect("GatPoly.drawing", row, gate.x - landing / 2, -self.tie_depth, gate.x + landing / 2, -near + enclosure)
         self._rect("Cont.drawing", row, gate.x - contact / 2, -far, gate.x + contact / 2, -near)
-        self._rect("Metal1.drawing", row, strips[0].x - 0.08, -(far + kit.rule("M1_c1")), strips[1].x + 0.08, 0.0)
+        half = gate.finger.source.width() / 2
+        self._rect("Metal1.drawing", row, strips[0].x - half, -(far + kit.rule("M1_c1")), strips[1].x + half, 0.0)
 
     def implant(self, rows):
         """One pSD box over PMOS rows and the gaps between them, which no PCell implant closes."""
