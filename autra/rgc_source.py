@@ -46,6 +46,7 @@ DEVICES = {
 RING_WIDTH = 0.6
 RING_SPACE = 0.5
 STRAP_PITCH = 0.75
+SEARCH = 6
 
 
 class Sizes:
@@ -132,9 +133,13 @@ def mirror_rows(sizes, block):
     """
     plan = mirror_plan(sizes)
     best = None
-    for outer in range(plan[0][3] + 1):
+
+    def near_middle(count):
+        return range(max(0, count // 2 - SEARCH), min(count, count // 2 + SEARCH) + 1)
+
+    for outer in near_middle(plan[0][3]):
         lower = block.layout_row(mirror_units(sizes, plan[0], outer))
-        for middle in range(plan[1][3] + 1):
+        for middle in near_middle(plan[1][3]):
             centre = block.layout_row(mirror_units(sizes, plan[1], middle))
             shift = _m0_shift(block, [lower, centre, lower])
             span = max(lower.width / 2, shift + centre.width / 2) - min(-lower.width / 2, shift - centre.width / 2)

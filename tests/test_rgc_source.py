@@ -66,19 +66,29 @@ def test_other_finger_counts_draw(kit, layout):
     assert plan.block.centroid("M0") == pytest.approx(plan.block.centroid("M1"), abs=0.01)
 
 
-def test_every_nmos_within_latch_up_reach_of_a_tie(kit, layout):
-    cell = rgc.rgc_source(kit, layout, sizes())
-
+def _beyond_latch_up_reach(kit, layout, cell):
     def region(name):
         return db.Region(cell.begin_shapes_rec(kit.layer(layout, name))).merged()
 
     activ, poly, psd, nwell = (region(name) for name in ("Activ.drawing", "GatPoly.drawing", "pSD.drawing", "NWell.drawing"))
     gates = (activ & poly) - nwell
-    ties = (activ - poly.interacting(activ)).interacting(psd) & psd
     ties = activ.not_interacting(poly) & psd - nwell
-    reach = ties.sized(int(kit.rule("LU_b") / layout.dbu))
     assert not gates.is_empty()
-    assert (gates - reach).is_empty()
+    return gates - ties.sized(int(kit.rule("LU_b") / layout.dbu))
+
+
+def test_every_nmos_within_latch_up_reach_of_a_tie(kit, layout):
+    cell = rgc.rgc_source(kit, layout, sizes())
+    assert _beyond_latch_up_reach(kit, layout, cell).is_empty()
+    assert not _plan(kit, layout).bars
+
+
+def test_wide_mirror_gets_a_tap_bar(kit, layout):
+    wide = sizes()
+    wide["M1"] = (1200.0, 1.2, 120)
+    cell = rgc.rgc_source(kit, layout, wide)
+    assert _beyond_latch_up_reach(kit, layout, cell).is_empty()
+    assert _plan(kit, layout, wide).bars
 
 
 def test_missing_device_refused(kit, layout):
