@@ -11,23 +11,54 @@ holds its sizes::
 
     python3 -m autra.build CELL build/gds/CELL.gds
 
+Rows
+----
+
+Both MOS primitives are drawn by ``autra/rows.py``. A row is a sequence of units, each
+one device's share of the row in one or more fingers of equal width and length. Every
+finger is a single-finger PCell, and fingers that share a strip are placed so that the
+strip of one lies exactly on that of the next. Each unit is turned, source or drain
+first, so that its end strips meet those of its neighbours on the same net where it can.
+Two neighbours of one model and finger width whose facing strips carry one net abut on a
+single strip, and elsewhere the diffusion breaks with the least Activ space. Of two
+orders with as many breaks, the one that leaves no lone drain strip at the end of a
+diffusion is taken.
+
+A dummy finger closes each end of a row on the end strip. Its gate and its outer strip
+are joined to that strip on Metal1, on the side away from the gates, so all three of its
+terminals are one net and LVS drops it as a shorted device. A dummy is as long as the
+finger beside it, but at most 1 um.
+
+The units of a row stand on one edge, and their gates leave on the other side to Metal2
+gate tracks (0.3 um on a 0.51 um pitch), one for each gate net. Two rows whose gates face
+each other share their farthest track where they name the same net there and their gate
+contacts on it either coincide or clear each other. Source and drain tracks (Metal2,
+0.5 um on a 0.8 um pitch) run across the channel when all of them fit within the widest
+finger of the row, and the strips of narrower fingers reach up to them. When they do not
+fit, they run beside the row on the side away from the gates.
+Vertical Metal3 straps join the tracks of a net across rows, and each track runs from its
+leftmost to its rightmost connection.
+
 source_pair
 -----------
 
 A common-centroid NMOS source-coupled pair on ``sg13_lv_nmos``. Each device is split
 into single-finger units in two rows. The upper row runs A B B A A B ... and the lower
-row is its complement, so both devices share one centroid in both directions. A dummy
-unit closes each end of each row, with its gate, source and drain tied to the ring.
-Sources and drains are strapped by three Metal2 tracks across the channel in the order
-DA, S, DB (mirrored in the lower row), so each drain track has the source track as its
-only neighbour. The gates are strapped by two Metal2 tracks beside each row, and Metal3
-straps, mirrored about the centre line, join the rows. A p+ guard ring encloses the
-pair and carries the body.
+row is its complement, so both devices share one centroid in both directions. The units
+are turned alternately (DA|S, S|DB, DB|S, S|DA ...), so each row is one diffusion in
+which every strip between two fingers is shared, and a dummy closes each end of each row
+on its end drain strip. Sources and drains are strapped by three Metal2 tracks across the channel in
+the order DA, S, DB (mirrored in the upper row), so each drain track has the source track
+as its only neighbour. The rows face each other across four gate tracks. The lower row
+reaches GA first and the upper row GB, so each device has half of its fingers on the near
+track. Metal3 straps, mirrored about the centre line, join the rows. A p+ guard ring
+encloses the pair and carries the body.
 
 .. image:: source_pair.png
    :alt: layout of source_pair, 60/0.5 um per device in 6 fingers
 
-The picture is made by ``klayout -zz -r doc/layout_png.py -rd gds=build/gds/source_pair.gds -rd png=doc/source_pair.png``.
+The picture is made by ``klayout -zz -r doc/layout_png.py -rd gds=build/gds/source_pair.gds -rd png=doc/source_pair.png``
+on commit 776e1dc.
 
 ========  =======  ===============================================
 port      layer    net
@@ -52,15 +83,15 @@ The finger width must take the three Metal2 tracks (0.5 um, on a 0.8 um pitch) a
 the channel, so it is at least 2.1 um. A parameter that cannot be drawn raises
 ``ParameterError`` naming the parameter and the reason.
 
-Signed-off sizes, with the areas printed by ``signoff run signoff/folder.toml`` (the
-figures line of the run made by ``make test`` on 2026-12-20):
+Signed-off sizes, with the areas printed by ``signoff run signoff/folder.toml --only
+drc,lvs,pex`` (the figures line of the run on commit 776e1dc):
 
 =========================  =====================  ========  ===========
 cell                       per device             fingers   area (um2)
 =========================  =====================  ========  ===========
-source_pair                60 / 0.5 um            6         380.87
-source_pair_w20_l1         20 / 1 um              4         253.06
-source_pair_w120_l0p5      120 / 0.5 um           12        609.89
+source_pair                60 / 0.5 um            6         266.98
+source_pair_w20_l1         20 / 1 um              4         183.72
+source_pair_w120_l0p5      120 / 0.5 um           12        403.83
 =========================  =====================  ========  ===========
 
 guard_ring
@@ -132,30 +163,51 @@ MP7, MN7    4 / 1 and 1 / 2         cascode bias VNC
 MCC         4 / 1.6, 1              gate capacitor on G2, about 70 fF
 ==========  ======================  ==================================
 
-The generator draws single-finger rows. M1 fills three rows with one finger of M0 at
-the centre of each, the sinks fill two rows in the pattern A B B A over its complement,
-and M2 and MCC stand with the cascodes in the row above. Every row ends in a dummy at
-each side, and p+ tap bars across the NMOS rows keep every device within 20 um of a
-substrate tie (LU.b). The NMOS rows sit inside a p+ ring, the PMOS rows inside an n+ ring in NWell, and
-Metal3 straps join the rows. Sizes are read from ``cells/rgc_source.spice``; a finger
-width off the 10 nm grid, a missing device or unequal sink counts raise
-``ParameterError``.
+Every device is drawn on the shared rows. M0, M1, the sinks MN1 and MN2 and MN5 have one
+gate net (IBIAS), one source net (VSS) and one finger width, so they form the mirror:
+three rows at the bottom, each one diffusion but for a single break. M1 fills the rows
+with one finger of M0 near the middle of each, and the break lies where the lone drain
+strip of M0 meets that of M1. The sinks end the outer rows in pairs that share their
+drains, A A B B ... B B A A over its complement, and MN5 ends the middle row. Of the places
+for M0 near the row middles, the one that keeps the mirror narrowest is taken, and the
+middle row is shifted so that M0 and M1 share a centroid in x. The three rows stand at
+one pitch, so they share it in y too.
 
-Figures after extraction, from ``signoff run signoff/folder.toml`` on commit 9de676b
-(``build/signoff/folder/spec/values.csv``). The rout bench sweeps the output from
-V(X) + 0.15 V to 1.0 V, and the step bench steps the gate of a 60/0.5 um pair device
-above the tail by 50 mV with 150 fF on the tail node.
+Above the mirror, the PMOS stand in two rows in NWell inside an n+ ring. Each row holds
+half of the load mirror MPL1/MPL2 and half of the input pair MP1/MP2, each pair crossed
+between the rows as in source_pair, then half of MPT and one of MP5 and MP7. The NMOS of
+the amplifier and the cascode stand beside them in four short rows: M2, MCC, MNC1 with
+MNC2, and MN7. Source and drain tracks run across the channel in every row but that of
+MN7, whose 1 um finger takes them beside it. Metal3 straps join the rows, the mirror's
+tracks join the straps of the PMOS column to those of the NMOS column, and Metal4 bars
+join the straps of G2, D2 and VNC, which the mirror does not carry. A p+ ring tied to
+VSS encloses the cell. Where an NMOS gate would lie more than 20 um (LU.b) from it, a p+
+tap bar crosses the ring between the upper mirror rows, and a second one below the
+amplifier if that is not enough. At the present sizes no bar is needed.
+
+Sizes are read from ``cells/rgc_source.spice``. A finger width off the 10 nm grid, a
+missing or unknown device, matched devices (MN1/MN2, MP1/MP2, MPL1/MPL2, MNC1/MNC2) of
+unequal size, or an M1 of fewer than two fingers raise ``ParameterError`` naming the
+device's parameter.
+
+The picture is made by ``klayout -zz -r doc/layout_png.py -rd gds=build/gds/rgc_source.gds -rd png=doc/rgc_source.png -rd width=540 -rd height=800``
+on commit 776e1dc.
+
+Figures after extraction, from ``signoff sim signoff/folder.toml rout`` and
+``signoff sim signoff/folder.toml step`` on commit 776e1dc. The rout bench sweeps the
+output from V(X) + 0.15 V to 1.0 V, and the step bench steps the gate of a 60/0.5 um pair
+device above the tail by 50 mV with 150 fF on the tail node.
 
 ==============  ============  =============  ==============
 corner          rout (MOhm)   x_shift (mV)   overshoot (%)
 ==============  ============  =============  ==============
-typical         3.88          0.14           3.58
-slow_cold       4.49          0.08           4.02
-slow_hot        2.76          0.27           3.59
-fast_cold       4.56          0.09           3.54
-fast_hot        2.53          0.28           3.12
-slow_fast_cold  4.54          0.08           3.90
-fast_slow_hot   2.75          0.27           3.19
+typical         4.44          0.14           3.14
+slow_cold       5.27          0.08           3.53
+slow_hot        3.03          0.27           3.15
+fast_cold       5.30          0.09           3.10
+fast_hot        2.73          0.28           2.74
+slow_fast_cold  5.34          0.08           3.41
+fast_slow_hot   3.00          0.27           2.80
 limit           at least 2    at most 10     at most 10
 ==============  ============  =============  ==============
 
@@ -179,9 +231,11 @@ The amplifier inputs stay saturated by at least 125 mV. M2 is below the model's 
 at the low end of the sweep at typical and at the hot corners, because at 125 C even a
 weak-inversion device needs about 4 kT/q (137 mV) and its Vdsat reads 190 mV. The loop
 makes up for it there, and the rout figures above include that point. The tail current
-is 113 to 139 uA over the corners on the schematic (step bench), 124 uA at typical,
-because M1 sees a lower drain voltage than M0. The cell's area in the same run is
-5435.2 um2.
+is 113 to 139 uA over the corners after extraction (step bench), 124 uA at typical,
+because M1 sees a lower drain voltage than M0.
+
+The cell's area in ``signoff run signoff/folder.toml --only drc,lvs,pex`` on commit
+776e1dc is 2336.7 um2, 2.26 um2 for each um2 of gate (1033.4 um2).
 
 resistor_string
 ---------------
