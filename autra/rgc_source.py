@@ -1,12 +1,10 @@
 """Regulated-cascode current source: M1 under cascode M2, regulated by a folded-cascode amplifier.
 
-Every device is drawn as single fingers on the shared rows of autra.rows. The mirror, three
-NMOS rows at the bottom, holds M1 with M0 spread one finger a row, the sinks MN1 and MN2 at
-the row ends in common-centroid order and MN5, all on one gate net IBIAS and one source net
-VSS. Above it, the PMOS rows stand in NWell inside an n+ ring tied to VDD, and the NMOS
-cascodes, M2 and MCC stand beside them. A p+ ring tied to VSS closes the cell. Metal3 straps
-join the rows, Metal4 joins the straps of nets that the mirror does not carry, and the ports
-OUT, VX, IBIAS, VDD and VSS and the probe node X are labelled on Metal3.
+Every device is drawn as single fingers on the shared rows of autra.rows. Three NMOS rows at
+the bottom form the mirror: M1 with M0 spread one finger a row, the sinks MN1 and MN2 crossed
+at the row ends, and MN5, all on one gate net and one source net. Above them the PMOS stand
+in NWell inside an n+ ring, with the NMOS of the amplifier and the cascode beside them, and a
+p+ ring closes the cell.
 """
 
 from dataclasses import dataclass, field
@@ -46,7 +44,7 @@ DEVICES = {
 RING_WIDTH = 0.6
 RING_SPACE = 0.5
 STRAP_PITCH = 0.75
-SEARCH = 6
+M0_SEARCH = 6
 
 
 class Sizes:
@@ -66,10 +64,12 @@ class Sizes:
             if abs(round(finger / 0.01) * 0.01 - finger) > 1e-9:
                 raise ParameterError(f"{name}.w", w, f"the finger width {finger:.4g} um is not a multiple of 10 nm")
             self.sizes[name] = (round(finger, 3), l, fingers)
-        for first, second in (("MN1", "MN2"), ("MP1", "MP2"), ("MPL1", "MPL2"), ("MNC1", "MNC2")):
-            if self.sizes[first] != self.sizes[second]:
+        # the crossed orders give each device of a pair the other's places, finger for finger
+        for first, second in (("MN1", "MN2"), ("MP1", "MP2"), ("MPL1", "MPL2")):
+            if self.sizes[first][2] != self.sizes[second][2]:
                 raise ParameterError(f"{second}.ng", self.sizes[second][2],
-                                     f"{first} and {second} are matched, so they must have equal finger counts and sizes")
+                                     f"{first} and {second} are crossed in common-centroid order, "
+                                     f"so they must have equal finger counts ({first} has {self.sizes[first][2]})")
 
     def units(self, name, count=None):
         model, gate, source, drain = DEVICES[name]
@@ -99,7 +99,7 @@ def ends(first, first_count, second, second_count):
 
 
 def mirror_plan(sizes):
-    """For each mirror row, bottom to top: the units before M1, after it, and its M0 and M1 counts."""
+    """For each mirror row, bottom to top: the device names that end it left and right, and its M0 and M1 counts."""
     m0, m1, sinks, mn5 = (sizes.fingers(name) for name in ("M0", "M1", "MN1", "MN5"))
     if m1 < 2:
         raise ParameterError("M1.ng", m1, "M1 needs a finger in each outer row of the mirror")
@@ -135,7 +135,7 @@ def mirror_rows(sizes, block):
     best = None
 
     def near_middle(count):
-        return range(max(0, count // 2 - SEARCH), min(count, count // 2 + SEARCH) + 1)
+        return range(max(0, count // 2 - M0_SEARCH), min(count, count // 2 + M0_SEARCH) + 1)
 
     for outer in near_middle(plan[0][3]):
         lower = block.layout_row(mirror_units(sizes, plan[0], outer))

@@ -78,7 +78,6 @@ class Row:
     gate_nets: list = None
     space_below: float = None
     shift: float = 0.0
-    name: str = ""
     gates: list = field(default_factory=list)
     strips: list = field(default_factory=list)
     breaks: int = 0
@@ -185,7 +184,7 @@ class Block:
             self.fingers[key] = Finger(self.kit, self.layout, model, w, l)
         return self.fingers[key]
 
-    def add_row(self, units, gates_up=True, dummies=True, sd_nets=None, gate_nets=None, space_below=None, name=""):
+    def add_row(self, units, gates_up=True, dummies=True, sd_nets=None, gate_nets=None, space_below=None):
         """Queue a row and lay it out along x. `sd_nets` and `gate_nets` give the order of its
         tracks, nearest the gates first; by default they follow the order of the units."""
         if not units:
@@ -197,7 +196,7 @@ class Block:
         for unit in units:
             if isinstance(unit.fingers, bool) or not isinstance(unit.fingers, int) or unit.fingers < 1:
                 raise ParameterError("fingers", unit.fingers, f"unit of {unit.device or unit.model} needs a positive integer")
-        row = self.layout_row(units, gates_up, dummies, space_below, name)
+        row = self.layout_row(units, gates_up, dummies, space_below)
         nets = list(dict.fromkeys(strip.net for strip in row.strips))
         gates = list(dict.fromkeys(g.unit.gate for g in row.gates if not g.dummy))
         row.sd_nets = _order("sd_nets", sd_nets, nets)
@@ -206,9 +205,9 @@ class Block:
         self.rows.append(row)
         return row
 
-    def layout_row(self, units, gates_up=True, dummies=True, space_below=None, name=""):
+    def layout_row(self, units, gates_up=True, dummies=True, space_below=None):
         """A row laid out along x, without queuing it; its gates give the centroids of a trial order."""
-        row = Row(list(units), gates_up, dummies, None, None, space_below, name=name)
+        row = Row(list(units), gates_up, dummies, None, None, space_below)
         self._arrange(row)
         return row
 

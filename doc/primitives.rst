@@ -186,9 +186,9 @@ tap bar crosses the ring between the upper mirror rows, and a second one below t
 amplifier if that is not enough. At the present sizes no bar is needed.
 
 Sizes are read from ``cells/rgc_source.spice``. A finger width off the 10 nm grid, a
-missing or unknown device, matched devices (MN1/MN2, MP1/MP2, MPL1/MPL2, MNC1/MNC2) of
-unequal size, or an M1 of fewer than two fingers raise ``ParameterError`` naming the
-device's parameter.
+missing or unknown device, crossed pairs (MN1/MN2, MP1/MP2, MPL1/MPL2) of unequal finger
+counts, or an M1 of fewer than two fingers raise ``ParameterError`` naming the device's
+parameter.
 
 The picture is made by ``klayout -zz -r doc/layout_png.py -rd gds=build/gds/rgc_source.gds -rd png=doc/rgc_source.png -rd width=540 -rd height=800``
 on commit 776e1dc.

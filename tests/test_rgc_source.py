@@ -122,8 +122,22 @@ def test_m1_needs_a_finger_in_each_outer_row(kit, layout):
 def test_unequal_sinks_refused(kit, layout):
     wrong = sizes()
     wrong["MN2"] = (70.0, 1.2, 7)
-    with pytest.raises(ParameterError, match="MN2.ng=7: MN1 and MN2 are matched"):
+    with pytest.raises(ParameterError, match=r"MN2.ng=7: MN1 and MN2 are crossed in common-centroid order.*MN1 has 8"):
         rgc.rgc_source(kit, layout, wrong)
+
+
+def test_unequal_inputs_refused(kit, layout):
+    wrong = sizes()
+    wrong["MP2"] = (40.0, 0.5, 5)
+    with pytest.raises(ParameterError, match=r"MP2.ng=5: MP1 and MP2 are crossed"):
+        rgc.rgc_source(kit, layout, wrong)
+
+
+def test_unequal_cascodes_draw(kit, layout):
+    odd = sizes()
+    odd["MNC2"] = (24.0, 0.5, 3)
+    cell = rgc.rgc_source(kit, layout, odd)
+    assert len(list(cell.each_inst())) == sum(size[2] for size in odd.values()) + 2 * 9
 
 
 def test_schematic_with_wrong_device_refused(tmp_path):
