@@ -114,7 +114,7 @@ width        0.30     at least Cnt.a plus twice Cnt.c
 The signed-off cell ``guard_ring`` is a p+ ring around one ``sg13_lv_nmos`` of
 2/0.5 um, with ports D, G, S and B (the ring). The device's body reaches B only through
 the substrate and the ring, so LVS of the cell shows that the ring ties what it
-encloses. Its area in the same run is 23.52 um2.
+encloses. Its area in the same run is 23.10 um2.
 
 rgc_source
 ----------

@@ -6,10 +6,12 @@ Autra is a library of analog layout primitives for the IHP SG13G2 1.2 V devices.
 
 | cell | module | what it draws |
 |---|---|---|
-| source_pair | `autra/source_pair.py` | common-centroid NMOS source-coupled pair, ABBA over BAAB, dummies at both ends, inside a p+ guard ring |
+| source_pair | `autra/source_pair.py` | common-centroid NMOS source-coupled pair, ABBA over BAAB on shared diffusion, dummies at both ends, inside a p+ guard ring |
 | guard_ring | `autra/guard_ring.py` | a closed ring of p+ tap on the substrate, or of n+ tap in NWell, joined by Metal1 and labelled with its net |
 | resistor_string | `autra/resistor_string.py` | equal rppd segments in one row with a dummy at each end, inside a p+ ring |
-| rgc_source | `autra/rgc_source.py` | regulated-cascode tail current source with a folded-cascode error amplifier, in p+ and n+ rings |
+| rgc_source | `autra/rgc_source.py` | regulated-cascode tail current source with a folded-cascode error amplifier, on shared-diffusion rows, in p+ and n+ rings |
+
+Both MOS primitives are laid out by the row code in `autra/rows.py`, which turns the fingers of each row so that neighbours share their source and drain strips.
 
 The benches in `benches/` are plain ngspice decks that `signoff` runs over the corners of the specification. Figures that one `.meas` line cannot give are computed by `autra/measure.py` from the data a deck writes. The documents in `doc/` describe the primitives, the design review and the run times.
 
