@@ -89,6 +89,7 @@ class Row:
     above: float = 0.0
     x0: float = 0.0
     base: float = 0.0
+    shares_with: object = None
 
     def y(self, u):
         return self.base + u if self.gates_up else self.base - u
@@ -305,8 +306,10 @@ class Block:
             slack = widest - row.width
             offset = {"centre": slack / 2, "left": 0.0, "right": slack}[align]
             row.x0 = draw.snap(self.kit, x + offset + row.shift)
+            row.shares_with = None
             if row.space_below is None and self._shares_track(previous, row):
                 row.base = previous.y(previous.gate_offsets[previous.gate_nets[-1]]) + row.gate_offsets[row.gate_nets[-1]]
+                row.shares_with = previous
             else:
                 y += space
                 row.base = draw.snap(self.kit, y + row.below if row.gates_up else y + row.above, up=True)
@@ -373,8 +376,11 @@ class Block:
         for row in rows or self.rows:
             self._draw_row(row)
 
-    def _reach(self, y, x):
-        self.reach.setdefault(round(y, 4), []).append(x)
+    def _reach(self, row, kind, net, x):
+        """Note a connection at `x` to a track of `row`; a gate track shared with the row below is that row's."""
+        if kind == "gate" and row.shares_with is not None and net == row.gate_nets[-1]:
+            row = row.shares_with
+        self.reach.setdefault((id(row), kind, net), []).append(x)
 
     def _rect(self, layer, row, x1, u1, x2, u2):
         y1, y2 = row.y(u1), row.y(u2)
@@ -401,7 +407,7 @@ class Block:
             box = db.DBox(row.x0 + gate.x - pad / 2, y - pad / 2, row.x0 + gate.x + pad / 2, y + pad / 2)
             draw.rect(kit, cell, "Metal1.drawing", box.left, box.bottom, box.right, box.top)
             draw.vias(kit, cell, "Metal1", box)
-            self._reach(y, row.x0 + gate.x)
+            self._reach(row, "gate", gate.unit.gate, row.x0 + gate.x)
 
         # strips onto their tracks
         for strip in row.strips:
@@ -420,7 +426,7 @@ class Block:
             y = row.y(u)
             box = db.DBox(row.x0 + strip.x - pad / 2, y - pad / 2, row.x0 + strip.x + pad / 2, y + pad / 2)
             draw.vias(kit, cell, "Metal1", box)
-            self._reach(y, row.x0 + strip.x)
+            self._reach(row, "sd", strip.net, row.x0 + strip.x)
 
     def _tie(self, row, gate):
         """Gate and outer strip of a dummy joined to its inner strip on Metal1 below the base."""
@@ -449,9 +455,9 @@ class Block:
         heights = []
         for row in rows or self.rows:
             if net in row.sd_offsets:
-                heights.append(("sd", row.y(row.sd_offsets[net])))
+                heights.append((row, "sd", row.y(row.sd_offsets[net])))
             if net in row.gate_offsets:
-                heights.append(("gate", row.y(row.gate_offsets[net])))
+                heights.append((row, "gate", row.y(row.gate_offsets[net])))
         return heights
 
     def strap(self, net, x, rows=None, bottom=None, top=None, label=False):
@@ -459,17 +465,21 @@ class Block:
         heights = self.track_heights(net, rows)
         if not heights and (bottom is None or top is None):
             raise ParameterError("net", net, "has no track to strap")
-        ys = [y for _, y in heights]
+        ys = [y for _, _, y in heights]
         low = min(ys + ([bottom] if bottom is not None else [])) - SD_TRACK / 2
         high = max(ys + ([top] if top is not None else [])) + SD_TRACK / 2
         draw.rect(self.kit, self.cell, "Metal3.drawing", x - STRAP / 2, low, x + STRAP / 2, high)
-        for kind, y in heights:
+        drawn = set()
+        for row, kind, y in heights:
+            self._reach(row, kind, net, x)
+            if round(y, 4) in drawn:
+                continue
+            drawn.add(round(y, 4))
             width = SD_TRACK if kind == "sd" else GATE_TRACK
             draw.vias(self.kit, self.cell, "Metal2", db.DBox(x - STRAP / 2, y - width / 2, x + STRAP / 2, y + width / 2))
-            self._reach(y, x)
         self.straps.setdefault(net, []).append((x, low, high))
         if label:
-            kind, y = heights[0] if heights else ("sd", bottom)
+            kind, y = (heights[0][1], heights[0][2]) if heights else ("sd", bottom)
             width = SD_TRACK if kind == "sd" else GATE_TRACK
             draw.pin(self.kit, self.cell, "Metal3", db.DBox(x - STRAP / 2, y - width / 2, x + STRAP / 2, y + width / 2), net)
         return low, high
@@ -480,8 +490,10 @@ class Block:
             for kind, offsets in (("sd", row.sd_offsets), ("gate", row.gate_offsets)):
                 width = SD_TRACK if kind == "sd" else GATE_TRACK
                 for net, u in offsets.items():
+                    if kind == "gate" and row.shares_with is not None and net == row.gate_nets[-1]:
+                        continue
                     y = row.y(u)
-                    xs = self.reach.get(round(y, 4))
+                    xs = self.reach.get((id(row), kind, net))
                     if not xs:
                         raise ParameterError("net", net, "has a track that nothing connects to")
                     low, high = min(xs), max(xs)

@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from autra import rows
@@ -100,3 +101,19 @@ def test_unit_without_fingers_refused(block):
 def test_track_order_missing_a_net_refused(block):
     with pytest.raises(ParameterError, match=r"sd_nets=\['S'\]: no track for net D"):
         block.add_row([nmos("G", "S", "D")], sd_nets=["S"])
+
+
+def test_tracks_at_one_height_in_two_columns_stay_apart(kit, layout, block):
+    left = block.add_row([nmos("GA", "S", "DA"), nmos("GB", "S", "DB")])
+    right = block.add_row([nmos("GC", "T", "DC"), nmos("GD", "T", "DD")])
+    block.stack([left], x=0.0)
+    block.stack([right], x=20.0)
+    block.draw_rows()
+    for row, nets in ((left, ("DA", "S", "DB", "GA", "GB")), (right, ("DC", "T", "DD", "GC", "GD"))):
+        for index, net in enumerate(nets):
+            block.strap(net, row.left + 0.5 + index, rows=[row])
+    block.draw_tracks()
+    metal2 = db.Region(block.cell.begin_shapes_rec(kit.layer(layout, "Metal2.drawing"))).merged()
+    for polygon in metal2.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        assert box.right < 19.0 or box.left > 19.0
