@@ -44,6 +44,8 @@ DEVICES = {
 RING_WIDTH = 0.6
 RING_SPACE = 0.5
 STRAP_PITCH = 0.75
+PMOS_STRAPS = ["VX", "F2", "D2", "PB", "VDD", "CS", "IBIAS", "VNC", "G2", "F1", "X"]
+CASCODE_STRAPS = ["OUT", "F2", "D2", "VSS", "VNC", "G2", "F1", "X"]
 M0_SEARCH = 6
 
 
@@ -106,12 +108,12 @@ def mirror_plan(sizes):
     outer_m0 = m0 // 3
     counts_m0 = [outer_m0, m0 - 2 * outer_m0, outer_m0]
 
-    # sink fingers of the lower row; the upper row takes the complement
+    # sink fingers of the lower row, whose complement the upper row takes
     lower_a = (sinks + 1) // 2
     lower_b = sinks - lower_a
     sides = [ends("MN1", lower_a, "MN2", lower_b), ends("MN5", mn5, None, 0), ends("MN2", lower_a, "MN1", lower_b)]
 
-    # rows of one length: M1 fills what the others leave
+    # rows of one length, M1 filling what the others leave
     others = [len(left) + len(right) + count for (left, right), count in zip(sides, counts_m0)]
     outer = max(1, min(m1 // 2, (m1 + others[1] - others[0]) // 3))
     counts_m1 = [outer, m1 - 2 * outer, outer]
@@ -196,13 +198,16 @@ class Floorplan:
     inset: float
     inner: db.DBox = None
     bars: list = field(default_factory=list)
+    pmos_width: float = 0.0
+    cascode_width: float = 0.0
+    right: float = 0.0
 
 
 def floorplan(kit, layout, cell, sizes):
     """Queue and place every row: the mirror below, the pmos in their ring and the cascodes side by side above it."""
     block = Block(kit, layout, cell)
 
-    # mirror: lower and upper rows gates up, the middle row down; the sinks' drains either side of VSS
+    # mirror rows, the middle one turned over, with the sinks' drains either side of VSS
     mirror_nets = (["F1", "X", "VSS", "IBIAS", "F2", "PB"], ["PB", "X", "VSS", "IBIAS", "F1", "F2"],
                    ["F2", "X", "VSS", "IBIAS", "F1", "PB"])
     units, shift = mirror_rows(sizes, block)
@@ -248,8 +253,9 @@ def _place(kit, plan, bars):
     block.stack(mirror)
 
     inset = plan.inset
-    pmos_width = max(row.width for row in pmos)
-    cascode_width = max(row.width for row in cascodes)
+    # each column is wide enough for its own straps, so that no track leaves it
+    pmos_width = max([row.width for row in pmos] + [(len(PMOS_STRAPS) - 1) * STRAP_PITCH + STRAP])
+    cascode_width = max([row.width for row in cascodes] + [(len(CASCODE_STRAPS) - 1) * STRAP_PITCH + STRAP])
     top_width = 2 * inset + pmos_width + RING_SPACE + cascode_width
     left = min(row.left for row in mirror)
     mirror_width = max(row.right for row in mirror) - left
@@ -260,7 +266,7 @@ def _place(kit, plan, bars):
     base = mirror_top + (slot + RING_SPACE if "top" in bars else RING_SPACE)
     pmos_top = block.stack(pmos, x=inset, y=base + inset, width=pmos_width, align="left")
     cascode_top = block.stack(cascodes, x=width - cascode_width, y=base, width=cascode_width, align="right")
-    plan.base = base
+    plan.base, plan.pmos_width, plan.cascode_width, plan.right = base, pmos_width, cascode_width, width
     content = db.DBox(min(row.left for row in block.rows), min(row.bottom for row in block.rows),
                       max(row.right for row in block.rows), cascode_top)
     content += db.DBox(0.0, base, 2 * inset + pmos_width, pmos_top + inset)
@@ -316,22 +322,16 @@ def rgc_source(kit, layout, sizes, name="rgc_source"):
     block.draw_rows()
     block.implant(pmos)
 
-    # rings: n+ around the pmos rows, p+ around everything
-    pmos_box = db.DBox(min(row.left for row in pmos), min(row.bottom for row in pmos),
-                       max(row.right for row in pmos), max(row.top for row in pmos))
-    cascode_box = db.DBox(min(row.left for row in cascodes), base, max(row.right for row in cascodes),
-                          max(row.top for row in cascodes))
+    # n+ ring around the pmos rows, p+ ring around everything
+    pmos_box = db.DBox(plan.inset, min(row.bottom for row in pmos), plan.inset + plan.pmos_width, max(row.top for row in pmos))
+    cascode_box = db.DBox(plan.right - plan.cascode_width, base, plan.right, max(row.top for row in cascodes))
     n_inner = pmos_box.enlarged(RING_SPACE, RING_SPACE)
     n_outer = add_ring(kit, cell, n_inner, "VDD", "n", RING_WIDTH, label_side="top")
     p_inner = plan.inner
     vdd_ring = (n_outer.bottom + n_inner.bottom) / 2
     vss_ring = p_inner.bottom - RING_WIDTH / 2
-    # straps: each column's own, mirrored where the nets come in pairs; the mirror's tracks run under both
-    columns = {
-        "pmos": (pmos_box, mirror + pmos, ["VX", "F2", "D2", "PB", "VDD", "CS", "IBIAS", "VNC", "G2", "F1", "X"]),
-        "cascode": (cascode_box, mirror + cascodes,
-                    ["OUT", "F2", "D2", "VSS", "VNC", "G2", "F1", "X"]),
-    }
+    # straps over each column, mirrored where the nets come in pairs
+    columns = {"pmos": (pmos_box, mirror + pmos, PMOS_STRAPS), "cascode": (cascode_box, mirror + cascodes, CASCODE_STRAPS)}
     joins = {net: draw.snap(kit, base + plan.inset + 0.5 + index * 2 * STRAP_PITCH) for index, net in enumerate(("G2", "D2", "VNC"))}
     labels = {"OUT", "VX", "IBIAS", "X", "VDD", "VSS"}
     spots = {}
