@@ -37,15 +37,17 @@ DEVICES = {
     "MN5": (NMOS, "IBIAS", "VSS", "PB"),
     "MP5": (PMOS, "PB", "VDD", "PB"),
     "MP7": (PMOS, "PB", "VDD", "VNC"),
-    "MN7": (NMOS, "VNC", "VSS", "VNC"),
+    "MN7": (NMOS, "VNC", "N7", "VNC"),
+    "MN8": (NMOS, "N7", "VSS", "N7"),
     "MCC": (NMOS, "G2", "VSS", "VSS"),
+    "MCS": (PMOS, "CS", "VDD", "VDD"),
 }
 
 RING_WIDTH = 0.6
 RING_SPACE = 0.5
 STRAP_PITCH = 0.75
 PMOS_STRAPS = ["VX", "F2", "D2", "PB", "VDD", "CS", "IBIAS", "VNC", "G2", "F1", "X"]
-CASCODE_STRAPS = ["OUT", "F2", "D2", "VSS", "VNC", "G2", "F1", "X"]
+CASCODE_STRAPS = ["OUT", "F2", "D2", "VSS", "N7", "VNC", "G2", "F1", "X"]
 M0_SEARCH = 6
 
 
@@ -169,7 +171,7 @@ def _m0_shift(block, rows):
 
 def pmos_rows(sizes):
     """Two PMOS rows: in each, half of the load mirror and half of the input pair, crossed between
-    the rows, then half of the tail MPT and one of MP5 and MP7."""
+    the rows, then half of the tail MPT, and MP5 in one row, MP7 and the capacitor MCS in the other."""
     rows = [[], []]
     for first, second in (("MPL1", "MPL2"), ("MP1", "MP2")):
         letters = pattern(sizes.fingers(first))
@@ -179,13 +181,14 @@ def pmos_rows(sizes):
     rows[0].extend(sizes.units("MPT", (tail + 1) // 2) + sizes.units("MP5"))
     if tail // 2:
         rows[1].extend(sizes.units("MPT", tail // 2))
-    rows[1].extend(sizes.units("MP7"))
+    rows[1].extend(sizes.units("MP7") + sizes.units("MCS"))
     return rows
 
 
 def cascode_rows(sizes):
     """The NMOS of the amplifier and the cascode, one row each, bottom to top."""
-    return [sizes.units("M2"), sizes.units("MCC"), sizes.units("MNC1") + sizes.units("MNC2"), sizes.units("MN7")]
+    return [sizes.units("M2"), sizes.units("MCC"), sizes.units("MNC1") + sizes.units("MNC2"),
+            sizes.units("MN7") + sizes.units("MN8")]
 
 
 @dataclass
@@ -220,12 +223,12 @@ def floorplan(kit, layout, cell, sizes):
     pmos = [block.add_row(units[0], gates_up=True, sd_nets=["VDD", "G2", "F1", "CS", "F2", "D2", "PB", "VNC"],
                           gate_nets=["X", "VX", "PB", "D2"]),
             block.add_row(units[1], gates_up=False, sd_nets=["VDD", "D2", "F2", "CS", "F1", "G2", "PB", "VNC"],
-                          gate_nets=["VX", "X", "PB", "D2"])]
+                          gate_nets=["VX", "X", "PB", "D2", "CS"])]
     units = cascode_rows(sizes)
     cascodes = [block.add_row(units[0], gates_up=True, gate_nets=["G2"]),
                 block.add_row(units[1], gates_up=False, gate_nets=["G2"]),
                 block.add_row(units[2], gates_up=True, sd_nets=["G2", "F1", "F2", "D2"], gate_nets=["VNC"]),
-                block.add_row(units[3], gates_up=False, gate_nets=["VNC"])]
+                block.add_row(units[3], gates_up=False, gate_nets=["VNC", "N7"])]
 
     # a substrate tap bar goes in only where some nmos gate would lie beyond LU.b of the ring
     plan = Floorplan(block, mirror, pmos, cascodes, 0.0, implant_margin(kit, "n") + RING_WIDTH + RING_SPACE)
