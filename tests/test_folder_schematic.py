@@ -1,3 +1,5 @@
+import sys
+
 from autra import schematic
 
 from conftest import ROOT
@@ -22,3 +24,14 @@ def test_pairs_and_string_are_instances_of_their_cells():
     models = sorted(instance.model for instance in sheet.instances if not instance.model.startswith("sg13_"))
     assert models == ["resistor_string", "rgc_source", "rgc_source", "rgc_source", "rppd", "rppd", "rppd", "rppd",
                       "source_pair", "source_pair"]
+
+
+def test_tail_copy_faults_follow_the_cells():
+    # the faults carry a copy of rgc_source, so a change of the cell must regenerate them
+    sys.path.insert(0, str(ROOT / "tests" / "faults"))
+    import make_tail_copies
+
+    for fault in make_tail_copies.FAULTS_TEXT:
+        written = (ROOT / "tests" / "faults" / f"{fault}.patch").read_text()
+        assert written == make_tail_copies.patch(fault), f"run python3 tests/faults/make_tail_copies.py for {fault}"
+        assert written.startswith("Deliberate test bug")
