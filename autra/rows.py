@@ -9,7 +9,8 @@ All units of a row stand on one edge, the row's base, and their gates leave on t
 side to Metal2 gate tracks. Source and drain tracks run over the channel where the fingers
 are wide enough for all of them, else beside the row below the base. A dummy closes each end
 of a row on the end strip, with its gate and outer strip tied to that strip on the base side,
-so that all three of its terminals are one net.
+so that all three of its terminals are one net. A row can name the nets it should end on, and
+it takes extra breaks to end there, so that no dummy loads a signal net.
 """
 
 from dataclasses import dataclass, field
@@ -31,7 +32,10 @@ TYPES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 @dataclass
 class Unit:
-    """One device's share of a row: `fingers` fingers of width `w` and length `l` (um)."""
+    """One device's share of a row: `fingers` fingers of width `w` and length `l` (um).
+
+    `flip` fixes the unit's turn (True puts the drain first); None leaves it to the row.
+    """
 
     model: str
     w: float
@@ -41,6 +45,7 @@ class Unit:
     drain: str = ""
     fingers: int = 1
     device: str = ""
+    flip: bool = None
 
     def strip_nets(self, flipped):
         first, second = (self.drain, self.source) if flipped else (self.source, self.drain)
@@ -74,6 +79,7 @@ class Row:
     units: list
     gates_up: bool = True
     dummies: bool = True
+    ends: tuple = ()
     sd_nets: list = None
     gate_nets: list = None
     space_below: float = None
@@ -121,13 +127,15 @@ class Row:
         return runs
 
 
-def orient(units):
+def orient(units, ends=()):
     """For each unit, whether to turn it (drain first) so that most neighbours share a strip.
 
-    Breaks cost most. A drain strip left alone at the end of a diffusion costs a little, and
-    turning a unit less, so that ties keep the order as written.
+    Breaks cost most, and a row end on a net outside `ends` costs more than a break. A drain
+    strip left alone at the end of a diffusion costs a little, and turning a unit less, so
+    that ties keep the order as written.
     """
-    lone, turn = 1e-3, 1e-4
+    lone, turn, away = 1e-3, 1e-4, 2.0
+    options = [(unit.flip,) if unit.flip is not None else (False, True) for unit in units]
 
     def shares(left, left_flip, right, right_flip):
         return (left.model == right.model and round(left.w, 3) == round(right.w, 3)
@@ -137,21 +145,25 @@ def orient(units):
         net = unit.strip_nets(flip)[side]
         return lone if net == unit.drain and net != unit.source else 0.0
 
-    costs = [{flip: end_cost(units[0], flip, 0) + turn * flip for flip in (False, True)}]
+    def row_end(unit, flip, side):
+        return away if ends and unit.strip_nets(flip)[side] not in ends else 0.0
+
+    costs = [{flip: end_cost(units[0], flip, 0) + row_end(units[0], flip, 0) + turn * flip for flip in options[0]}]
     choices = []
-    for previous, unit in zip(units, units[1:]):
+    for index in range(1, len(units)):
+        previous, unit = units[index - 1], units[index]
         step, choice = {}, {}
-        for flip in (False, True):
-            options = []
-            for before in (False, True):
+        for flip in options[index]:
+            candidates = []
+            for before in options[index - 1]:
                 cost = costs[-1][before] + turn * flip
                 if not shares(previous, before, unit, flip):
                     cost += 1 + end_cost(previous, before, -1) + end_cost(unit, flip, 0)
-                options.append((cost, before))
-            step[flip], choice[flip] = min(options, key=lambda option: option[0])
+                candidates.append((cost, before))
+            step[flip], choice[flip] = min(candidates, key=lambda candidate: candidate[0])
         costs.append(step)
         choices.append(choice)
-    flip = min((False, True), key=lambda f: costs[-1][f] + end_cost(units[-1], f, -1))
+    flip = min(options[-1], key=lambda f: costs[-1][f] + end_cost(units[-1], f, -1) + row_end(units[-1], f, -1))
     flips = [flip]
     for choice in reversed(choices):
         flip = choice[flip]
@@ -185,9 +197,10 @@ class Block:
             self.fingers[key] = Finger(self.kit, self.layout, model, w, l)
         return self.fingers[key]
 
-    def add_row(self, units, gates_up=True, dummies=True, sd_nets=None, gate_nets=None, space_below=None):
+    def add_row(self, units, gates_up=True, dummies=True, sd_nets=None, gate_nets=None, space_below=None, ends=()):
         """Queue a row and lay it out along x. `sd_nets` and `gate_nets` give the order of its
-        tracks, nearest the gates first; by default they follow the order of the units."""
+        tracks, nearest the gates first; by default they follow the order of the units. `ends`
+        names the nets that the row should end on, where its dummies stand."""
         if not units:
             raise ParameterError("units", units, "a row needs at least one unit")
         kinds = {TYPES.get(unit.model) for unit in units}
@@ -197,7 +210,7 @@ class Block:
         for unit in units:
             if isinstance(unit.fingers, bool) or not isinstance(unit.fingers, int) or unit.fingers < 1:
                 raise ParameterError("fingers", unit.fingers, f"unit of {unit.device or unit.model} needs a positive integer")
-        row = self.layout_row(units, gates_up, dummies, space_below)
+        row = self.layout_row(units, gates_up, dummies, space_below, ends)
         nets = list(dict.fromkeys(strip.net for strip in row.strips))
         gates = list(dict.fromkeys(g.unit.gate for g in row.gates if not g.dummy))
         row.sd_nets = _order("sd_nets", sd_nets, nets)
@@ -206,14 +219,14 @@ class Block:
         self.rows.append(row)
         return row
 
-    def layout_row(self, units, gates_up=True, dummies=True, space_below=None):
+    def layout_row(self, units, gates_up=True, dummies=True, space_below=None, ends=()):
         """A row laid out along x, without queuing it; its gates give the centroids of a trial order."""
-        row = Row(list(units), gates_up, dummies, None, None, space_below)
+        row = Row(list(units), gates_up, dummies, tuple(ends), None, None, space_below)
         self._arrange(row)
         return row
 
     def _arrange(self, row):
-        flips = orient(row.units)
+        flips = orient(row.units, row.ends)
         strips, gates = [], []
         x = 0.0
         previous = None
@@ -484,6 +497,18 @@ class Block:
             draw.pin(self.kit, self.cell, "Metal3", db.DBox(x - STRAP / 2, y - width / 2, x + STRAP / 2, y + width / 2), net)
         return low, high
 
+    def spans(self, net, rows=None):
+        """For each track of `net` in `rows` that something already reaches, its leftmost and
+        rightmost connection; call it after draw_rows."""
+        spans = []
+        for row, kind, _ in self.track_heights(net, rows):
+            if kind == "gate" and row.shares_with is not None and net == row.gate_nets[-1]:
+                row = row.shares_with
+            xs = self.reach.get((id(row), kind, net))
+            if xs:
+                spans.append((min(xs), max(xs)))
+        return spans
+
     def draw_tracks(self, rows=None):
         """Each track, from its leftmost to its rightmost connection."""
         for row in rows or self.rows:
@@ -511,3 +536,45 @@ def _order(name, given, nets):
     if missing:
         raise ParameterError(name, list(given), f"no track for net {missing[0]} of a row")
     return [net for net in given if net in nets]
+
+
+def nearest_reach(spans):
+    """The x that adds the least track length to reach every span (low, high): the middle of
+    the interval over which that length is least."""
+    if not spans:
+        raise ParameterError("spans", spans, "no track to reach")
+
+    def added(x):
+        return sum(max(0.0, low - x) + max(0.0, x - high) for low, high in spans)
+
+    points = sorted({value for span in spans for value in span})
+    least = min(added(x) for x in points)
+    best = [x for x in points if added(x) <= least + 1e-9]
+    return (best[0] + best[-1]) / 2
+
+
+def legalize(straps, left, right, step=0.05):
+    """A place for each strap (net, wanted x, low, high, space), taken in order: the one nearest
+    its wanted x that keeps the strap within left and right and, from every strap of another net
+    placed before it whose span in y comes within STRAP of its own, a centre distance of at least
+    STRAP plus the larger of their spaces."""
+    placed = []
+    for net, wanted, low, high, space in straps:
+        least, most = left + STRAP / 2, right - STRAP / 2
+        if least > most:
+            raise ParameterError("straps", net, f"no room between x = {left:.3f} and {right:.3f}")
+        start = min(max(wanted, least), most)
+        limit = int((most - least) / step) + 2
+        for index in range(2 * limit + 1):
+            offset = (index + 1) // 2 * step * (1 if index % 2 else -1)
+            x = start + offset
+            if not least - 1e-9 <= x <= most + 1e-9:
+                continue
+            if all(other == net or high + STRAP <= other_low or other_high + STRAP <= low
+                   or abs(x - other_x) >= STRAP + max(space, other_space) - 1e-9
+                   for other, other_x, other_low, other_high, other_space in placed):
+                break
+        else:
+            raise ParameterError("straps", net, f"no place between x = {left:.3f} and {right:.3f}")
+        placed.append((net, x, low, high, space))
+    return [x for _, x, _, _, _ in placed]
