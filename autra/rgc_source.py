@@ -2,10 +2,11 @@
 
 Every device is drawn as single fingers on the shared rows of autra.rows, all rows in one
 column. Three NMOS rows at the bottom form the mirror, M1 with M0 spread one finger a row.
-Above them stand the amplifier's NMOS: the sinks MN1 and MN2 crossed over two rows, then the
-cascodes MNC1 and MNC2 with M2 and MCC. The PMOS follow in NWell inside an n+ ring: the load
-mirror, then the inputs with their tail. The crossed pairs and the cascodes are centred on one
-axis, so the folding nodes run straight up it, and a p+ ring closes the cell.
+Above them two NMOS rows hold the sinks MN1 and MN2 crossed, with the cascodes MNC1 and MNC2
+between the halves of the upper row and M2 and MCC between those of the lower one. The PMOS
+follow in NWell inside an n+ ring: the load mirror, then the inputs with their tail. The
+crossed pairs and the cascodes are centred on one axis, so the folding nodes run straight up
+it, and a p+ ring closes the cell.
 """
 
 from dataclasses import dataclass, field
@@ -15,7 +16,7 @@ import klayout.db as db
 from . import draw
 from .guard_ring import add_ring, implant_margin
 from .kit import ParameterError
-from .rows import STRAP, Block, Unit, legalize, nearest_reach
+from .rows import STRAP, Block, Space, Unit, legalize, nearest_reach
 
 PORTS = ["OUT", "VX", "IBIAS", "VDD", "VSS"]
 NMOS = "sg13_lv_nmos"
@@ -55,19 +56,18 @@ M0_SEARCH = 6
 
 # amplifier rows, bottom to top: name, gates up, track orders (the nearest the gates first)
 AMPLIFIER = [
-    ("sinks", False, ["F1", "VSS", "F2", "PB"], ["IBIAS"]),
-    ("sinks_upper", True, ["F2", "VSS", "F1"], ["IBIAS"]),
-    ("cascodes", False, ["X", "OUT", "VSS", "VNC", "N7", "G2", "F1", "F2", "D2"], ["G2", "VNC", "N7"]),
+    ("sinks", True, ["F1", "F2", "VSS", "OUT", "X", "VNC", "N7"], ["G2", "VNC", "IBIAS"]),
+    ("cascodes", False, ["N7", "PB", "VSS", "G2", "F1", "F2", "D2"], ["VNC", "N7", "IBIAS"]),
 ]
 PMOS_ROWS = [
     ("loads", True, ["D2", "G2", "VDD"], ["D2"]),
     ("loads_upper", False, ["G2", "D2", "VDD"], ["D2"]),
-    ("inputs", True, ["F1", "CS", "F2", "VDD", "PB"], ["X", "VX", "CS", "PB"]),
-    ("inputs_upper", False, ["F2", "CS", "F1", "VDD", "VNC"], ["VX", "X", "PB"]),
+    ("inputs", False, ["F1", "CS", "F2", "VDD", "PB"], ["X", "VX", "CS", "PB"]),
+    ("inputs_upper", True, ["F2", "CS", "F1", "VDD", "VNC"], ["VX", "X", "PB"]),
 ]
 # the devices each row is centred on
 CORES = {
-    "sinks": ("MN1", "MN2"), "sinks_upper": ("MN1", "MN2"), "cascodes": ("MNC1", "MNC2"),
+    "sinks": ("MN1", "MN2"), "cascodes": ("MN1", "MN2"),
     "loads": ("MPL1", "MPL2"), "loads_upper": ("MPL1", "MPL2"), "inputs": ("MP1", "MP2"), "inputs_upper": ("MP1", "MP2"),
 }
 
@@ -179,22 +179,48 @@ def _m0_shift(block, rows):
     return -start / slope if abs(slope) > 1e-9 else 0.0
 
 
-def amplifier_units(sizes):
-    """The units of each amplifier row, by name; every row is one sequence, its core in the middle."""
-    sinks = crossed(sizes, "MN1", "MN2")
-    loads = crossed(sizes, "MPL1", "MPL2")
-    inputs = crossed(sizes, "MP1", "MP2")
+def amplifier_units(sizes, block):
+    """The units of each amplifier row, by name; every row is one sequence, its core in the middle.
+
+    The two sink rows are crossed, each with a group of other devices between its halves, and
+    the narrower group is padded so that both rows space their halves alike.
+    """
+    count = sizes.fingers("MN1")
+    lead = (count + 1) // 2
     # drains outward, so that the folding nodes meet in the middle of the row
     cascodes = [sizes.block("MNC1", True), sizes.block("MNC2", False)]
-    return {
-        "sinks": sinks[1] + sizes.units("MN5"),
-        "sinks_upper": sinks[0],
-        "cascodes": sizes.units("M2") + sizes.units("MCC") + cascodes + sizes.units("MN7") + sizes.units("MN8"),
+    halves = {
+        "sinks": (sizes.units("MN2", lead), sizes.units("M2") + sizes.units("MCC"), sizes.units("MN1", count - lead)),
+        "cascodes": (sizes.units("MN1", lead), cascodes, sizes.units("MN2", count - lead)),
+    }
+    sides = {"sinks": ([], sizes.units("MN7")), "cascodes": (sizes.units("MN5"), sizes.units("MN8"))}
+
+    def spread(name, pad=0.0):
+        left, middle, right = halves[name]
+        before, after = sides[name]
+        first = draw.snap(block.kit, pad / 2)
+        return before + left + [Space(first)] + middle + [Space(pad - first)] + right + after
+
+    def distance(units):
+        row = block.layout_row(units, ends=QUIET)
+        xs = {}
+        for gate in row.gates:
+            xs.setdefault(gate.unit.device, []).append(gate.x)
+        return abs(sum(xs["MN1"]) / len(xs["MN1"]) - sum(xs["MN2"]) / len(xs["MN2"]))
+
+    apart = {name: distance(spread(name)) for name in halves}
+    widest = max(apart.values())
+    units = {name: spread(name, draw.snap(block.kit, widest - apart[name])) for name in halves}
+
+    loads = crossed(sizes, "MPL1", "MPL2")
+    inputs = crossed(sizes, "MP1", "MP2")
+    units.update({
         "loads": loads[0],
         "loads_upper": loads[1],
         "inputs": sizes.units("MP5") + inputs[0] + sizes.units("MCS"),
         "inputs_upper": sizes.units("MPT") + inputs[1] + sizes.units("MP7"),
-    }
+    })
+    return units
 
 
 @dataclass
@@ -224,12 +250,16 @@ def floorplan(kit, layout, cell, sizes):
     for index, row in enumerate(mirror):
         row.shift = -row.width / 2 + (shift if index == 1 else 0.0)
 
-    units = amplifier_units(sizes)
+    units = amplifier_units(sizes, block)
     rows = {}
     for name, gates_up, sd_nets, gate_nets in AMPLIFIER + PMOS_ROWS:
-        rows[name] = block.add_row(units[name], gates_up=gates_up, sd_nets=sd_nets, gate_nets=gate_nets, ends=QUIET)
-        xs = [gate.x for gate in rows[name].gates if gate.unit.device in CORES[name]]
-        rows[name].shift = -(min(xs) + max(xs)) / 2
+        row = rows[name] = block.add_row(units[name], gates_up=gates_up, sd_nets=sd_nets, gate_nets=gate_nets, ends=QUIET)
+        # centred between the centroids of the two crossed devices
+        centres = []
+        for device in CORES[name]:
+            xs = [gate.x for gate in row.gates if gate.unit.device == device]
+            centres.append(sum(xs) / len(xs))
+        row.shift = -sum(centres) / 2
     amplifier = [rows[name] for name, *_ in AMPLIFIER]
     pmos = [rows[name] for name, *_ in PMOS_ROWS]
 

@@ -53,6 +53,13 @@ class Unit:
 
 
 @dataclass
+class Space:
+    """An empty stretch of a row: the diffusion breaks there and goes on `width` um further on."""
+
+    width: float
+
+
+@dataclass
 class Gate:
     """A placed finger: its gate centre `x` in row coordinates and the strips on either side."""
 
@@ -127,10 +134,11 @@ class Row:
         return runs
 
 
-def orient(units, ends=()):
+def orient(units, ends=(), breaks=()):
     """For each unit, whether to turn it (drain first) so that most neighbours share a strip.
 
-    Breaks cost most, and a row end on a net outside `ends` costs more than a break. A drain
+    Breaks cost most, and a row end on a net outside `ends` costs more than a break. The
+    diffusion always breaks before the units whose indices are in `breaks`. A drain
     strip left alone at the end of a diffusion costs a little, and turning a unit less, so
     that ties keep the order as written.
     """
@@ -157,7 +165,7 @@ def orient(units, ends=()):
             candidates = []
             for before in options[index - 1]:
                 cost = costs[-1][before] + turn * flip
-                if not shares(previous, before, unit, flip):
+                if index in breaks or not shares(previous, before, unit, flip):
                     cost += 1 + end_cost(previous, before, -1) + end_cost(unit, flip, 0)
                 candidates.append((cost, before))
             step[flip], choice[flip] = min(candidates, key=lambda candidate: candidate[0])
@@ -203,11 +211,17 @@ class Block:
         names the nets that the row should end on, where its dummies stand."""
         if not units:
             raise ParameterError("units", units, "a row needs at least one unit")
-        kinds = {TYPES.get(unit.model) for unit in units}
+        devices = [unit for unit in units if not isinstance(unit, Space)]
+        if not devices:
+            raise ParameterError("units", units, "a row needs at least one unit")
+        kinds = {TYPES.get(unit.model) for unit in devices}
         if None in kinds or len(kinds) > 1:
-            raise ParameterError("units", sorted({unit.model for unit in units}),
+            raise ParameterError("units", sorted({unit.model for unit in devices}),
                                  f"a row holds devices of one type, from {', '.join(TYPES)}")
-        for unit in units:
+        for space in units:
+            if isinstance(space, Space) and not space.width >= 0:
+                raise ParameterError("width", space.width, "a space in a row cannot be negative")
+        for unit in devices:
             if isinstance(unit.fingers, bool) or not isinstance(unit.fingers, int) or unit.fingers < 1:
                 raise ParameterError("fingers", unit.fingers, f"unit of {unit.device or unit.model} needs a positive integer")
         row = self.layout_row(units, gates_up, dummies, space_below, ends)
@@ -226,28 +240,35 @@ class Block:
         return row
 
     def _arrange(self, row):
-        flips = orient(row.units, row.ends)
+        units, extra, breaks = [], {}, set()
+        for item in row.units:
+            if isinstance(item, Space):
+                extra[len(units)] = extra.get(len(units), 0.0) + item.width
+                breaks.add(len(units))
+            else:
+                units.append(item)
+        flips = orient(units, row.ends, breaks)
         strips, gates = [], []
         x = 0.0
         previous = None
-        for unit, flip in zip(row.units, flips):
+        for index, (unit, flip) in enumerate(zip(units, flips)):
             finger = self.finger(unit.model, unit.w, unit.l)
             half = finger.source.center().x - finger.active.left
             pitch = finger.drain.center().x - finger.source.center().x
             height = finger.active.height()
             nets = unit.strip_nets(flip)
-            shared = (previous is not None and previous[0].model == unit.model
+            shared = (previous is not None and index not in breaks and previous[0].model == unit.model
                       and round(previous[0].w, 3) == round(unit.w, 3) and strips[-1].net == nets[0])
             if not shared:
                 if strips:
-                    x = strips[-1].x + previous[1] + self.gap + half
+                    x = strips[-1].x + previous[1] + self.gap + half + extra.get(index, 0.0)
                     row.breaks += 1
                 else:
                     x = half
                 strips.append(Strip(x, nets[0], height))
-            for index in range(unit.fingers):
+            for finger_index in range(unit.fingers):
                 left = len(strips) - 1
-                strips.append(Strip(strips[-1].x + pitch, nets[index + 1], height))
+                strips.append(Strip(strips[-1].x + pitch, nets[finger_index + 1], height))
                 gates.append(Gate(unit, strips[left].x + pitch / 2, left, left + 1, unit.l, height, finger))
             previous = (unit, half)
         if row.dummies:
@@ -343,8 +364,11 @@ class Block:
         space = self.kit.rule("Gat_b")
         ends = {}
         for row in (lower, upper):
+            # an off gate clears the shared landings when its own end stops a poly space short of them
+            bottom = row.gate_offsets[net] - landing / 2
             on = [(row.x0 + g.x, max(g.l, landing)) for g in row.gates if not g.dummy and g.unit.gate == net]
-            off = [(row.x0 + g.x, g.l) for g in row.gates if g.dummy or g.unit.gate != net]
+            off = [(row.x0 + g.x, g.l) for g in row.gates
+                   if (g.dummy or g.unit.gate != net) and bottom - self._gate_end(row, g) < space - 1e-9]
             ends[row.gates_up] = (on, off)
         for (on, _), (other_on, other_off) in ((ends[True], ends[False]), (ends[False], ends[True])):
             for x, width in on:
@@ -358,6 +382,12 @@ class Block:
                 if any(abs(x - other) < (width + l) / 2 + space for other, l in other_off):
                     return False
         return True
+
+    def _gate_end(self, row, gate):
+        """How far from the base a gate's poly reaches towards the gate tracks."""
+        if gate.dummy:
+            return gate.height + self.endcap
+        return row.gate_offsets[gate.unit.gate] + max(GATE_TRACK, self.pad) / 2
 
     def join(self, net, xs, y):
         """A Metal4 bar at height `y` joining the Metal3 straps of `net` at `xs`."""
