@@ -62,8 +62,8 @@ AMPLIFIER = [
 PMOS_ROWS = [
     ("loads", True, ["D2", "G2", "VDD"], ["D2"]),
     ("loads_upper", False, ["G2", "D2", "VDD"], ["D2"]),
-    ("inputs", False, ["F1", "CS", "F2", "VDD", "PB"], ["X", "VX", "CS", "PB"]),
-    ("inputs_upper", True, ["F2", "CS", "F1", "VDD", "VNC"], ["VX", "X", "PB"]),
+    ("inputs", False, ["PB", "VDD", "F2", "F1", "CS"], ["CS", "X", "VX", "PB"]),
+    ("inputs_upper", True, ["VNC", "VDD", "F1", "F2", "CS"], ["VX", "X", "PB"]),
 ]
 # the devices each row is centred on
 CORES = {
@@ -218,7 +218,7 @@ def amplifier_units(sizes, block):
         "loads": loads[0],
         "loads_upper": loads[1],
         "inputs": sizes.units("MP5") + inputs[0] + sizes.units("MCS"),
-        "inputs_upper": sizes.units("MPT") + inputs[1] + sizes.units("MP7"),
+        "inputs_upper": sizes.units("MP7") + inputs[1] + sizes.units("MPT"),
     })
     return units
 
@@ -355,7 +355,9 @@ def _straps(kit, block, rails, labels):
     for net in nets:
         tracks = {(id(row), kind) for row, kind, _ in block.track_heights(net)}
         if len(tracks) > 1 or net in labels or net in rails:
-            wanted[net] = nearest_reach(block.spans(net))
+            low, high = nearest_reach(block.spans(net))
+            # supplies go to the end of their interval away from the axis, the rest to its middle
+            wanted[net] = (low if abs(low) > abs(high) else high) if net in rails else (low + high) / 2
     for first, second in PAIRS:
         if first in wanted and second in wanted:
             half = max((wanted[second] - wanted[first]) / 2, (STRAP + WIDE_SPACE) / 2)

@@ -569,8 +569,8 @@ def _order(name, given, nets):
 
 
 def nearest_reach(spans):
-    """The x that adds the least track length to reach every span (low, high): the middle of
-    the interval over which that length is least."""
+    """The interval of x over which a strap adds the least track length to reach every span
+    (low, high)."""
     if not spans:
         raise ParameterError("spans", spans, "no track to reach")
 
@@ -580,7 +580,7 @@ def nearest_reach(spans):
     points = sorted({value for span in spans for value in span})
     least = min(added(x) for x in points)
     best = [x for x in points if added(x) <= least + 1e-9]
-    return (best[0] + best[-1]) / 2
+    return best[0], best[-1]
 
 
 def legalize(straps, left, right, step=0.05):
