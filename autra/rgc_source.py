@@ -9,6 +9,7 @@ crossed pairs and the cascodes are centred on one axis, so the folding nodes run
 it, and a p+ ring closes the cell.
 """
 
+import itertools
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -132,51 +133,90 @@ def mirror_plan(sizes):
     return list(zip(counts_m0, [outer, m1 - 2 * outer, outer]))
 
 
-def mirror_units(sizes, plan, before):
-    """One mirror row with `before` fingers of M1 left of M0."""
+def mirror_units(sizes, plan, before, pad=None):
+    """One mirror row with `before` fingers of M1 left of M0; `pad` = (side, width) puts a space
+    beside M0, on the left (-1) or right (1)."""
     count_m0, count_m1 = plan
-    names = ["M1"] * before + ["M0"] * count_m0 + ["M1"] * (count_m1 - before)
-    return [sizes.units(name, 1)[0] for name in names]
+    units = [sizes.units(name, 1)[0] for name in ["M1"] * before + ["M0"] * count_m0 + ["M1"] * (count_m1 - before)]
+    if pad:
+        side, width = pad
+        units.insert(before if side < 0 else before + count_m0, Space(width))
+    return units
 
 
 def mirror_rows(sizes, block):
     """The mirror's rows, with M0 placed in each so that M0 and M1 share a centroid at the least width.
 
-    The outer rows take the same order. Returns the unit lists and the shift of the middle row
-    against the outer ones.
+    Returns the unit lists and the shift of the middle row against the outer ones. Where the
+    rows hold M0 and M1 in one ratio, no shift moves M0 against M1, so the places of M0 are
+    chosen for the least error and a space widens the break beside M0 in one row by what is
+    left of it.
     """
     plan = mirror_plan(sizes)
-    best = None
 
     def near_middle(count):
         return range(max(0, count // 2 - M0_SEARCH), min(count, count // 2 + M0_SEARCH) + 1)
 
-    for outer in near_middle(plan[0][1]):
-        lower = block.layout_row(mirror_units(sizes, plan[0], outer), ends=QUIET)
-        for middle in near_middle(plan[1][1]):
-            centre = block.layout_row(mirror_units(sizes, plan[1], middle), ends=QUIET)
-            shift = _m0_shift(block, [lower, centre, lower])
-            span = max(lower.width / 2, shift + centre.width / 2) - min(-lower.width / 2, shift - centre.width / 2)
-            key = (round(span, 2), round(abs(shift), 2), abs(outer - plan[0][1] / 2) + abs(middle - plan[1][1] / 2))
-            if best is None or key < best[0]:
-                best = (key, outer, middle, shift)
-    _, outer, middle, shift = best
-    units = [mirror_units(sizes, plan[0], outer), mirror_units(sizes, plan[1], middle), mirror_units(sizes, plan[2], outer)]
-    return units, shift
+    def moments(units):
+        """Width, breaks, and area and first moment of M0 and of M1 about the row's centre."""
+        row = block.layout_row(units, ends=QUIET)
+        sums = {"M0": [0.0, 0.0], "M1": [0.0, 0.0]}
+        for gate in row.gates:
+            if gate.unit.device in sums:
+                area = gate.l * gate.height
+                sums[gate.unit.device][0] += area
+                sums[gate.unit.device][1] += area * (gate.x - row.width / 2)
+        return row.width, row.breaks, sums
 
+    def error(rows, shift=0.0):
+        """Centroid of M0 less that of M1, the middle row moved by `shift`."""
+        result = 0.0
+        for device, sign in (("M0", 1), ("M1", -1)):
+            area = sum(row[2][device][0] for row in rows)
+            moment = sum(row[2][device][1] for row in rows) + shift * rows[1][2][device][0]
+            result += sign * moment / area if area else 0.0
+        return result
 
-def _m0_shift(block, rows):
-    """How far the middle row must move off the common axis for M0 and M1 to share a centroid."""
-    for row in rows:
-        row.x0 = -row.width / 2
+    def solve(rows):
+        start = error(rows)
+        slope = error(rows, 1.0) - start
+        return -start / slope if abs(slope) > 1e-9 else 0.0
 
-    def gap(shift):
-        rows[1].x0 = shift - rows[1].width / 2
-        return block.centroid("M0", rows)[0] - block.centroid("M1", rows)[0]
-
-    start = gap(0.0)
-    slope = gap(1.0) - start
-    return -start / slope if abs(slope) > 1e-9 else 0.0
+    options = [{place: moments(mirror_units(sizes, counts, place)) for place in near_middle(counts[1])} for counts in plan]
+    best = None
+    for places in itertools.product(*options):
+        rows = [option[place] for option, place in zip(options, places)]
+        if any(row[1] > 1 for row in rows):
+            continue
+        shift = solve(rows)
+        left = min(-rows[0][0] / 2, shift - rows[1][0] / 2, -rows[2][0] / 2)
+        right = max(rows[0][0] / 2, shift + rows[1][0] / 2, rows[2][0] / 2)
+        centre = sum(abs(place - counts[1] / 2) for place, counts in zip(places, plan))
+        key = (round(right - left, 2), round(abs(error(rows, shift)), 3), round(abs(shift), 2), centre)
+        if best is None or key < best[0]:
+            best = (key, places, rows)
+    if best is None:
+        raise ParameterError("M1.ng", sizes.fingers("M1"), "no order of the mirror rows keeps each to one break")
+    _, places, rows = best
+    pads = [None, None, None]
+    left_over = error(rows, solve(rows))
+    if abs(left_over) > 1e-3:
+        # the narrowest space that cancels what is left, on a side of M0 that breaks already
+        spaces = []
+        for index, counts in enumerate(plan):
+            for side in (-1, 1) if counts[0] else ():
+                padded = moments(mirror_units(sizes, counts, places[index], (side, 1.0)))
+                if padded[1] > 1:
+                    continue
+                trial = rows[:index] + [padded] + rows[index + 1:]
+                moved = error(trial, solve(trial))
+                if abs(moved - left_over) > 1e-9 and -left_over / (moved - left_over) > 0:
+                    spaces.append((-left_over / (moved - left_over), index, side))
+        if spaces:
+            width, index, side = min(spaces)
+            pads[index] = (side, draw.snap(block.kit, width))
+    units = [mirror_units(sizes, counts, place, pad) for counts, place, pad in zip(plan, places, pads)]
+    return units, solve([moments(row) for row in units])
 
 
 def amplifier_units(sizes, block):
@@ -206,11 +246,14 @@ def amplifier_units(sizes, block):
         xs = {}
         for gate in row.gates:
             xs.setdefault(gate.unit.device, []).append(gate.x)
+        if "MN1" not in xs or "MN2" not in xs:
+            return None
         return abs(sum(xs["MN1"]) / len(xs["MN1"]) - sum(xs["MN2"]) / len(xs["MN2"]))
 
     apart = {name: distance(spread(name)) for name in halves}
-    widest = max(apart.values())
-    units = {name: spread(name, draw.snap(block.kit, widest - apart[name])) for name in halves}
+    widest = max((value for value in apart.values() if value is not None), default=0.0)
+    units = {name: spread(name, draw.snap(block.kit, widest - apart[name]) if apart[name] is not None else 0.0)
+             for name in halves}
 
     loads = crossed(sizes, "MPL1", "MPL2")
     inputs = crossed(sizes, "MP1", "MP2")
@@ -238,6 +281,10 @@ class Floorplan:
     def nmos(self):
         return self.mirror + self.amplifier
 
+    @property
+    def rows(self):
+        return self.mirror + self.amplifier + self.pmos
+
 
 def floorplan(kit, layout, cell, sizes):
     """Queue and place every row: the mirror, the amplifier's nmos above it and its pmos on top."""
@@ -254,12 +301,13 @@ def floorplan(kit, layout, cell, sizes):
     rows = {}
     for name, gates_up, sd_nets, gate_nets in AMPLIFIER + PMOS_ROWS:
         row = rows[name] = block.add_row(units[name], gates_up=gates_up, sd_nets=sd_nets, gate_nets=gate_nets, ends=QUIET)
-        # centred between the centroids of the two crossed devices
+        # centred between the centroids of the two crossed devices, or on the one it holds
         centres = []
         for device in CORES[name]:
             xs = [gate.x for gate in row.gates if gate.unit.device == device]
-            centres.append(sum(xs) / len(xs))
-        row.shift = -sum(centres) / 2
+            if xs:
+                centres.append(sum(xs) / len(xs))
+        row.shift = -sum(centres) / len(centres)
     amplifier = [rows[name] for name, *_ in AMPLIFIER]
     pmos = [rows[name] for name, *_ in PMOS_ROWS]
 

@@ -28,12 +28,17 @@ def _plan(kit, layout, given=None):
 def test_every_finger_and_a_dummy_at_each_row_end(kit, layout):
     cell = rgc.rgc_source(kit, layout, sizes())
     fingers = sum(size[2] for size in sizes().values())
-    plan = _plan(kit, layout)
-    rows = plan.mirror + plan.pmos + plan.cascodes
+    rows = _plan(kit, layout).rows
     assert len(list(cell.each_inst())) == fingers + 2 * len(rows)
     for row in rows:
         assert row.gates[0].dummy and row.gates[-1].dummy
         assert not any(gate.dummy for gate in row.gates[1:-1])
+
+
+def test_no_dummy_on_a_node_of_the_amplifier(kit, layout):
+    for row in _plan(kit, layout).rows:
+        for gate in (row.gates[0], row.gates[-1]):
+            assert gate.unit.gate not in ("F1", "F2", "G2", "D2", "CS")
 
 
 def test_m0_spread_one_finger_a_row(kit, layout):
@@ -52,6 +57,30 @@ def test_mirror_shares_its_strips(kit, layout):
     # one break a row, where the lone drain of M0 meets that of M1
     for row in _plan(kit, layout).mirror:
         assert row.breaks == 1
+
+
+def _island(row, gate):
+    return next(index for index, (first, last) in enumerate(row.islands()) if first <= gate.left and gate.right <= last)
+
+
+@pytest.mark.parametrize("devices", [("MN1",), ("MN2",), ("MP1", "MP2"), ("M2",), ("MPT",)])
+def test_amplifier_rows_share_their_strips(kit, layout, devices):
+    # each half of the crossed sinks, and the input pair of a row with its common source, is one diffusion
+    for row in _plan(kit, layout).rows:
+        assert len({_island(row, gate) for gate in row.gates if gate.unit.device in devices}) <= 1
+
+
+def test_folding_nodes_on_one_axis(kit, layout):
+    plan = _plan(kit, layout)
+    axis = plan.block.centroid("MN1")[0]
+    for device in ("MN2", "MP1", "MP2", "MPL1", "MPL2"):
+        assert plan.block.centroid(device)[0] == pytest.approx(axis, abs=0.01)
+    cascodes = (plan.block.centroid("MNC1")[0] + plan.block.centroid("MNC2")[0]) / 2
+    assert cascodes == pytest.approx(axis, abs=0.01)
+    # none of their tracks runs in the mirror, so no strap of theirs crosses it
+    for row in plan.mirror:
+        assert not {"F1", "F2", "G2", "D2", "CS"} & (set(row.sd_offsets) | set(row.gate_offsets))
+    assert min(row.bottom for row in plan.amplifier) >= max(row.top for row in plan.mirror)
 
 
 def test_other_finger_counts_draw(kit, layout):
@@ -121,8 +150,8 @@ def test_m1_needs_a_finger_in_each_outer_row(kit, layout):
 
 def test_unequal_sinks_refused(kit, layout):
     wrong = sizes()
-    wrong["MN2"] = (70.0, 1.2, 7)
-    with pytest.raises(ParameterError, match=r"MN2.ng=7: MN1 and MN2 are crossed in common-centroid order.*MN1 has 8"):
+    wrong["MN2"] = (19.5, 1.6, 3)
+    with pytest.raises(ParameterError, match=r"MN2.ng=3: MN1 and MN2 are crossed in common-centroid order.*MN1 has 4"):
         rgc.rgc_source(kit, layout, wrong)
 
 
@@ -135,9 +164,10 @@ def test_unequal_inputs_refused(kit, layout):
 
 def test_unequal_cascodes_draw(kit, layout):
     odd = sizes()
-    odd["MNC2"] = (24.0, 0.5, 3)
+    odd["MNC2"] = (6.9, 1.0, 3)
     cell = rgc.rgc_source(kit, layout, odd)
-    assert len(list(cell.each_inst())) == sum(size[2] for size in odd.values()) + 2 * 9
+    rows = _plan(kit, layout, odd).rows
+    assert len(list(cell.each_inst())) == sum(size[2] for size in odd.values()) + 2 * len(rows)
 
 
 def test_schematic_with_wrong_device_refused(tmp_path):

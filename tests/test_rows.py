@@ -9,8 +9,8 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
 
-def nmos(gate, source, drain, w=4.0, l=0.5, fingers=1, device=""):
-    return Unit(NMOS, w, l, gate, source, drain, fingers, device)
+def nmos(gate, source, drain, w=4.0, l=0.5, fingers=1, device="", flip=None):
+    return Unit(NMOS, w, l, gate, source, drain, fingers, device, flip)
 
 
 @pytest.fixture
@@ -117,3 +117,79 @@ def test_tracks_at_one_height_in_two_columns_stay_apart(kit, layout, block):
     for polygon in metal2.each():
         box = polygon.bbox().to_dtype(layout.dbu)
         assert box.right < 19.0 or box.left > 19.0
+
+
+def test_space_breaks_the_row_and_widens_it(block):
+    plain = block.layout_row([nmos("G", "S", "DA"), nmos("G", "S", "DB")])
+    spaced = block.layout_row([nmos("G", "S", "DA"), rows.Space(1.5), nmos("G", "S", "DB")])
+    assert plain.breaks == 0 and spaced.breaks == 1
+    assert spaced.width > plain.width + 1.5
+    first, second = (gate for gate in spaced.gates if not gate.dummy)
+    assert spaced.strips[second.left].x - spaced.strips[first.right].x == pytest.approx(block.gap + 1.5 + _strip_width(block), abs=0.01)
+
+
+def _strip_width(block):
+    finger = block.finger(NMOS, 4.0, 0.5)
+    return 2 * (finger.source.center().x - finger.active.left)
+
+
+def test_negative_space_refused(block):
+    with pytest.raises(ParameterError, match=r"width=-0.5"):
+        block.add_row([nmos("G", "S", "D"), rows.Space(-0.5), nmos("G", "S", "D")])
+
+
+def test_row_ends_on_the_named_nets(block):
+    # sharing the source would leave both drains at the ends, where the dummies tie to them
+    units = [nmos("G", "VSS", "DA"), nmos("G", "VSS", "DB")]
+    assert [strip.net for strip in (block.layout_row(units).strips[0], block.layout_row(units).strips[-1])] == ["DA", "DB"]
+    row = block.layout_row(units, ends=("VSS",))
+    assert row.strips[0].net == row.strips[-1].net == "VSS"
+    assert row.breaks == 1
+
+
+def test_fixed_turn_is_kept(block):
+    # the free unit turns to share a strip with the fixed one, whichever way that faces
+    units = [nmos("G", "S", "D"), nmos("G", "S", "D", flip=True)]
+    assert rows.orient(units) == [False, True]
+    units[1].flip = False
+    assert rows.orient(units) == [True, False]
+
+
+def _facing(block, lower_nets):
+    lower = block.add_row([nmos(net, "S", "D" + net) for net in lower_nets], gates_up=True, gate_nets=list(lower_nets))
+    upper = block.add_row([nmos("G", "S", "DU")], gates_up=False, gate_nets=["G"])
+    # the upper gate's landing right over the lower row's first dummy
+    upper.shift = lower.gates[0].x - upper.gates[1].x
+    lower.shift = 0.0
+    block.stack([lower, upper], align="left")
+    return upper.shares_with is lower
+
+
+def test_facing_rows_share_over_a_dummy_that_ends_short(block):
+    # the shared track is the lower row's second, a gate pitch above the dummy's end cap
+    assert _facing(block, ["H", "G"])
+
+
+def test_facing_rows_do_not_share_over_a_dummy_close_below(block):
+    # one track only: the dummy's end cap comes within a poly space of the landing
+    assert not _facing(block, ["G"])
+
+
+def test_nearest_reach_is_the_stretch_between_the_tracks():
+    assert rows.nearest_reach([(0.0, 1.0), (3.0, 4.0)]) == (1.0, 3.0)
+    assert rows.nearest_reach([(0.0, 4.0), (1.0, 2.0)]) == (1.0, 2.0)
+
+
+def test_straps_of_other_nets_keep_their_space():
+    places = rows.legalize([("A", 0.0, 0.0, 10.0, 1.0), ("B", 0.0, 5.0, 20.0, 0.25), ("A", 0.0, 0.0, 10.0, 1.0),
+                            ("C", 0.0, 11.0, 20.0, 0.25)], -5.0, 5.0)
+    assert places[0] == pytest.approx(0.0)
+    assert abs(places[1]) >= rows.STRAP + 1.0 - 1e-9
+    # a strap of the same net, and one that overlaps no other in y, keep their wanted place
+    assert places[2] == pytest.approx(0.0)
+    assert abs(places[3] - places[1]) >= rows.STRAP + 0.25 - 1e-9
+
+
+def test_straps_without_room_refused():
+    with pytest.raises(ParameterError, match=r"straps='B': no place"):
+        rows.legalize([("A", 0.0, 0.0, 10.0, 1.0), ("B", 0.0, 0.0, 10.0, 1.0)], -0.5, 0.5)
