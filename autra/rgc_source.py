@@ -62,7 +62,7 @@ AMPLIFIER = [
 ]
 PMOS_ROWS = [
     ("loads", True, ["D2", "G2", "VDD"], ["D2"]),
-    ("loads_upper", False, ["G2", "D2", "VDD"], ["D2"]),
+    ("loads_upper", False, ["D2", "G2", "VDD"], ["D2"]),
     ("inputs", False, ["PB", "VDD", "F2", "F1", "CS"], ["CS", "X", "VX", "PB"]),
     ("inputs_upper", True, ["VNC", "VDD", "F1", "F2", "CS"], ["VX", "X", "PB"]),
 ]
