@@ -406,10 +406,13 @@ def _straps(kit, block, rails, labels):
             low, high = nearest_reach(block.spans(net))
             # supplies go to the end of their interval away from the axis, the rest to its middle
             wanted[net] = (low if abs(low) > abs(high) else high) if net in rails else (low + high) / 2
+    # the rows are centred on x = 0, and each pair straddles it
     for first, second in PAIRS:
         if first in wanted and second in wanted:
             half = max((wanted[second] - wanted[first]) / 2, (STRAP + WIDE_SPACE) / 2)
             wanted[first], wanted[second] = -half, half
+
+    # the pairs, the other amplifier nodes, the long straps, the rest
     order = [net for pair in PAIRS for net in pair if net in wanted]
     order += [net for net in wanted if net in SENSITIVE and net not in order]
     order += sorted((net for net in wanted if net not in order), key=lambda net: net not in ("X", "VSS", "VDD"))
