@@ -22,22 +22,31 @@ first, so that its end strips meet those of its neighbours on the same net where
 Two neighbours of one model and finger width whose facing strips carry one net abut on a
 single strip, and elsewhere the diffusion breaks with the least Activ space. Of two
 orders with as many breaks, the one that leaves no lone drain strip at the end of a
-diffusion is taken.
+diffusion is taken. A unit can also be given a fixed turn, which the row keeps. A space
+in a row breaks the diffusion and moves the units after it on by its width.
 
 A dummy finger closes each end of a row on the end strip. Its gate and its outer strip
 are joined to that strip on Metal1, on the side away from the gates, so all three of its
 terminals are one net and LVS drops it as a shorted device. A dummy is as long as the
-finger beside it, but at most 1 um.
+finger beside it, but at most 1 um. A row can name the nets it should end on, and it then
+takes an extra break where that keeps its dummies off every other net.
 
 The units of a row stand on one edge, and their gates leave on the other side to Metal2
 gate tracks (0.3 um on a 0.51 um pitch), one for each gate net. Two rows whose gates face
 each other share their farthest track where they name the same net there and their gate
-contacts on it either coincide or clear each other. Source and drain tracks (Metal2,
-0.5 um on a 0.8 um pitch) run across the channel when all of them fit within the widest
-finger of the row, and the strips of narrower fingers reach up to them. When they do not
-fit, they run beside the row on the side away from the gates.
+contacts on it either coincide or clear each other. The other gates of both rows must
+end a poly space short of the shared landings. A gate on a nearer track always does, and
+a dummy does unless the shared track is its row's only one. Source and drain tracks
+(Metal2, 0.5 um on a 0.8 um pitch) run across the channel when all of them fit within
+the widest finger of the row, and the strips of narrower fingers reach up to them. When
+they do not fit, they run beside the row on the side away from the gates.
+
 Vertical Metal3 straps join the tracks of a net across rows, and each track runs from its
-leftmost to its rightmost connection.
+leftmost to its rightmost connection. A generator can place its straps itself, or take
+for each the stretch of x where it adds the least track (``nearest_reach``) and let
+``legalize`` move it from there as little as the straps placed before it allow. Straps of
+two nets that overlap in height keep their centres a strap width plus the larger of their
+spaces apart.
 
 source_pair
 -----------
@@ -126,9 +135,11 @@ gate of M2. The amplifier is a folded cascode: PMOS inputs MP1 (gate X) and MP2 
 fold into NMOS cascodes MNC1 and MNC2 over the sinks MN1 and MN2, and a PMOS mirror
 MPL1/MPL2 loads them. Its output G2 sits about one Vgs of M2 above X, so the inputs are
 long enough to keep their drains below their sources by more than Vdsat at every corner
-(design review DR8). MN5, MP5, MP7 and MN7 bias the amplifier from IBIAS. The gate of
+(design review DR8). MN5, MP5 and MP7 bias the amplifier from IBIAS, and MN7 stacked
+on MN8 sets the cascode bias VNC, which keeps F1 between 0.32 and 0.38 V. The gate of
 MCC loads G2 and keeps the loop well damped, so that the tail's output does not ring
-near 300 MHz (``doc/sizing.rst``).
+near 300 MHz (``doc/sizing.rst``). The gate of MCS loads CS, so that near the loop's
+unity gain MP1 alone drives F1.
 
 In the block, the IBIAS ports of all tails are joined and fed with one current each, so
 the M0 fingers of all tails form one reference and the gates of every M1 are one net.
@@ -152,64 +163,108 @@ device      W / L (um), fingers     role
 ==========  ======================  ==================================
 M0          30 / 1.2, 3             reference diode, 10 uA
 M1          390 / 1.2, 39           current device, 13 times M0
-M2          20 / 0.25, 4            cascode
-MP1, MP2    48 / 0.5, 6             amplifier inputs
-MPT         32 / 1, 4               input tail
-MN1, MN2    80 / 1.2, 8             folding sinks
-MNC1, MNC2  16 / 0.5, 2             folding cascodes
-MPL1, MPL2  16 / 6, 2               load mirror
-MN5, MP5    20 / 1.2, 2 and 8 / 1   tail bias
-MP7, MN7    4 / 1 and 1 / 2         cascode bias VNC
-MCC         4 / 1.6, 1              gate capacitor on G2, about 70 fF
+M2          14 / 0.16, 2            cascode
+MP1, MP2    24 / 0.5, 4             amplifier inputs
+MPT         16 / 1, 2               input tail
+MN1, MN2    26 / 1.6, 4             folding sinks
+MNC1, MNC2  2.3 / 1, 1              folding cascodes
+MPL1, MPL2  4.8 / 9, 2              load mirror
+MN5         3.8 / 1.2, 1            tail bias
+MP5         2 / 1, 1                tail bias
+MP7         2 / 1, 1                cascode bias
+MN7         0.5 / 2.4, 1            cascode bias, upper diode
+MN8         3 / 1.2, 1              cascode bias, lower diode
+MCC         1.8 / 1.6, 1            gate capacitor on G2
+MCS         5.4 / 2, 1              gate capacitor on CS
 ==========  ======================  ==================================
 
-Every device is drawn on the shared rows. M0, M1, the sinks MN1 and MN2 and MN5 have one
-gate net (IBIAS), one source net (VSS) and one finger width, so they form the mirror:
-three rows at the bottom, each one diffusion but for a single break. M1 fills the rows
-with one finger of M0 near the middle of each, and the break lies where the lone drain
-strip of M0 meets that of M1. The sinks end the outer rows in pairs that share their
-drains, A A B B ... B B A A over its complement, and MN5 ends the middle row. Of the places
-for M0 near the row middles, the one that keeps the mirror narrowest is taken, and the
-middle row is shifted so that M0 and M1 share a centroid in x. The three rows stand at
-one pitch, so they share it in y too.
+Every device is drawn on the shared rows, and all nine rows stand in one column. The
+mirror takes the three rows at the bottom. Each holds 13 fingers of M1 and one of M0 on
+one gate net (IBIAS) and one source net (VSS), and each is one diffusion but for the
+break where the lone drain strip of M0 meets that of M1. Because every row holds M0 and
+M1 in the same ratio, no shift of a row moves their centroids apart. M0 is therefore
+placed in each row where the centroids come closest, and a space at the break beside M0
+in one row takes up the rest. The three rows stand at one pitch, so M0 and M1 share their
+centroid in y too.
 
-Above the mirror, the PMOS stand in two rows in NWell inside an n+ ring. Each row holds
-half of the load mirror MPL1/MPL2 and half of the input pair MP1/MP2, each pair crossed
-between the rows as in source_pair, then half of MPT and one of MP5 and MP7. The NMOS of
-the amplifier and the cascode stand beside them in four short rows: M2, MCC, MNC1 with
-MNC2, and MN7. Source and drain tracks run across the channel in every row but that of
-MN7, whose 1 um finger takes them beside it. Metal3 straps join the rows, the mirror's
-tracks join the straps of the PMOS column to those of the NMOS column, and Metal4 bars
-join the straps of G2, D2 and VNC, which the mirror does not carry. A p+ ring tied to
-VSS encloses the cell. Where an NMOS gate would lie more than 20 um (LU.b) from it, a p+
-tap bar crosses the ring between the upper mirror rows, and a second one below the
-amplifier if that is not enough. At the present sizes no bar is needed.
+The NMOS of the amplifier stand in two rows above the mirror, which face each other and
+share the IBIAS gate track. The sinks are crossed over them, MN1 MN1 .. MN2 MN2 in the
+upper row over MN2 MN2 .. MN1 MN1 in the lower, so the two fingers of each half share
+their drain and each half ends on VSS. The cascodes MNC1 and MNC2 stand between the
+halves of the upper row, their sources F1 and F2 facing each other and their drains G2
+and D2 outward, and M2 and MCC stand between the halves of the lower row. The narrower
+of the two middles is padded, so that both rows space their halves alike and the sinks
+share a centroid. MN5 and MN8 end the upper row and MN7 the lower.
+
+The PMOS stand in NWell inside an n+ ring. Next to the ring the load mirror is crossed
+over two rows, MPL1 MPL2 over MPL2 MPL1, which share their D2 gate track. Each of these
+rows breaks between its two fingers, so that both of its ends lie on VDD. Above them the
+inputs are crossed over two rows on their common source, MP1 MP1 MP2 MP2 over MP2 MP2 MP1
+MP1, with MP5 and MCS in the lower row and MP7 and MPT in the upper. The two input rows
+stand base to base, so their source and drain tracks meet in the middle of the pair.
+
+Every amplifier row is centred between the centroids of its crossed pair, so the sinks,
+the cascodes, the loads and the inputs lie on one vertical axis. F1 and F2 each run up
+that axis in one Metal3 strap from the lower sinks to the inputs, and G2 and D2 from the
+cascodes to the loads, and no track or strap of these nets reaches the mirror. Every row
+ends on VDD or VSS but the lower amplifier row, which MN7 ends on VNC, so no dummy stands
+on F1, F2, G2, D2 or CS.
+
+Each net has one Metal3 strap, placed where it adds the least Metal2 track. The straps of
+F1 and F2 and those of G2 and D2 are mirrored about the axis, and the straps of F1, F2,
+G2, D2 and CS keep 1 um from any other strap. A p+ ring tied to VSS encloses the cell.
+Where an NMOS gate would lie more than 20 um (LU.b) from it, p+ tap bars cross the ring,
+first between the upper mirror rows, then above the mirror and then below the NWell, as
+many as needed. At the present sizes no bar is needed.
 
 Sizes are read from ``cells/rgc_source.spice``. A finger width off the 10 nm grid, a
 missing or unknown device, crossed pairs (MN1/MN2, MP1/MP2, MPL1/MPL2) of unequal finger
 counts, or an M1 of fewer than two fingers raise ``ParameterError`` naming the device's
 parameter.
 
-The picture is made by ``klayout -zz -r doc/layout_png.py -rd gds=build/gds/rgc_source.gds -rd png=doc/rgc_source.png -rd width=540 -rd height=800``
-on commit 776e1dc.
+The picture is made by ``klayout -zz -r doc/layout_png.py -rd gds=build/gds/rgc_source.gds -rd png=doc/rgc_source.png``
+on commit 717015d.
 
-Figures after extraction, from ``signoff sim signoff/folder.toml rout`` and
-``signoff sim signoff/folder.toml step`` on commit 776e1dc. The rout bench sweeps the
-output from V(X) + 0.15 V to 1.0 V, and the step bench steps the gate of a 60/0.5 um pair
-device above the tail by 50 mV with 150 fF on the tail node.
+F1 and F2 set the second pole of the loop and G2 is its dominant node, so their wiring is
+kept short. The wiring capacitance of each net below is the sum of the Cw capacitors that
+touch it in ``build/extracted/rgc_source.spice``, written by ``signoff extract
+signoff/folder.toml rgc_source`` on commit 717015d.
 
-==============  ============  =============  ==============
-corner          rout (MOhm)   x_shift (mV)   overshoot (%)
-==============  ============  =============  ==============
-typical         4.44          0.14           3.14
-slow_cold       5.27          0.08           3.53
-slow_hot        3.03          0.27           3.15
-fast_cold       5.30          0.09           3.10
-fast_hot        2.73          0.28           2.74
-slow_fast_cold  5.34          0.08           3.41
-fast_slow_hot   3.00          0.27           2.80
-limit           at least 2    at most 10     at most 10
-==============  ============  =============  ==============
+=====  ===========
+net    wiring (fF)
+=====  ===========
+F1     10.5
+F2     10.7
+G2     8.8
+D2     17.5
+CS     11.7
+X      58.2
+VNC    17.7
+=====  ===========
+
+Most of D2 is the gate of the load mirror. The extraction counts poly over NWell as
+wiring, gate area included, so the 86.4 um2 of MPL1 and MPL2 alone give 7.6 fF at
+87 aF/um2. A copy of the layout without any Metal2 or Metal3 on D2, put through the same
+Magic extraction, still gives D2 14.9 fF.
+
+Figures after extraction, from ``signoff sim signoff/folder.toml -j 3 rgc_op rout step``
+at the seven corners on commit 717015d. The rgc_op bench cuts the loop at the gate of M2,
+the rout bench sweeps the output from V(X) + 0.15 V to 1.0 V, and the step bench steps
+the gate of a 60/0.5 um pair device above the tail by 50 mV with 150 fF on the tail node.
+
+==============  =============  ===========  ============  =============  ==============
+corner          phase margin   unity gain   rout (MOhm)   x_shift (mV)   overshoot (%)
+                (deg)          (MHz)
+==============  =============  ===========  ============  =============  ==============
+typical         56.97          94.78        4.03          0.14           3.58
+slow_cold       60.83          105.22       4.48          0.13           3.94
+slow_hot        57.66          75.21        2.81          0.24           3.44
+fast_cold       56.33          110.89       4.79          0.09           3.61
+fast_hot        53.91          77.15        2.57          0.20           3.19
+slow_fast_cold  57.63          112.63       4.73          0.11           3.86
+fast_slow_hot   55.73          75.30        2.95          0.19           3.18
+limit                                       at least 2    at most 10     at most 10
+==============  =============  ===========  ============  =============  ==============
 
 The lowest output impedance lies at the low end of the sweep at every corner, where M2
 has 150 mV across it. Saturation margins (Vds - Vdsat in mV, magnitudes for the PMOS
@@ -234,8 +289,8 @@ makes up for it there, and the rout figures above include that point. The tail c
 is 113 to 139 uA over the corners after extraction (step bench), 124 uA at typical,
 because M1 sees a lower drain voltage than M0.
 
-The cell's area in ``signoff run signoff/folder.toml --only drc,lvs,pex`` on commit
-776e1dc is 2336.7 um2, 2.26 um2 for each um2 of gate (1033.4 um2).
+The cell's area in ``signoff run signoff/folder.toml -j 3 --only drc,lvs,pex`` on commit
+717015d is 2306.9 um2, 3.09 um2 for each um2 of gate (747.5 um2).
 
 resistor_string
 ---------------
