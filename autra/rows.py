@@ -9,7 +9,8 @@ All units of a row stand on one edge, the row's base, and their gates leave on t
 side to Metal2 gate tracks. Source and drain tracks run over the channel where the fingers
 are wide enough for all of them, else beside the row below the base. A dummy closes each end
 of a row on the end strip, with its gate and outer strip tied to that strip on the base side,
-so that all three of its terminals are one net.
+so that all three of its terminals are one net. A row can name the nets it should end on, and
+it takes extra breaks to end there, so that no dummy loads a signal net.
 """
 
 from dataclasses import dataclass, field
@@ -31,7 +32,10 @@ TYPES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 @dataclass
 class Unit:
-    """One device's share of a row: `fingers` fingers of width `w` and length `l` (um)."""
+    """One device's share of a row: `fingers` fingers of width `w` and length `l` (um).
+
+    `flip` fixes the unit's turn (True puts the drain first); None leaves it to the row.
+    """
 
     model: str
     w: float
@@ -41,10 +45,18 @@ class Unit:
     drain: str = ""
     fingers: int = 1
     device: str = ""
+    flip: bool = None
 
     def strip_nets(self, flipped):
         first, second = (self.drain, self.source) if flipped else (self.source, self.drain)
         return [first if index % 2 == 0 else second for index in range(self.fingers + 1)]
+
+
+@dataclass
+class Space:
+    """An empty stretch of a row: the diffusion breaks there and goes on `width` um further on."""
+
+    width: float
 
 
 @dataclass
@@ -74,6 +86,7 @@ class Row:
     units: list
     gates_up: bool = True
     dummies: bool = True
+    ends: tuple = ()
     sd_nets: list = None
     gate_nets: list = None
     space_below: float = None
@@ -121,13 +134,16 @@ class Row:
         return runs
 
 
-def orient(units):
+def orient(units, ends=(), breaks=()):
     """For each unit, whether to turn it (drain first) so that most neighbours share a strip.
 
-    Breaks cost most. A drain strip left alone at the end of a diffusion costs a little, and
-    turning a unit less, so that ties keep the order as written.
+    Breaks cost most, and a row end on a net outside `ends` costs more than a break. The
+    diffusion always breaks before the units whose indices are in `breaks`. A drain
+    strip left alone at the end of a diffusion costs a little, and turning a unit less, so
+    that ties keep the order as written.
     """
-    lone, turn = 1e-3, 1e-4
+    lone, turn, away = 1e-3, 1e-4, 2.0
+    options = [(unit.flip,) if unit.flip is not None else (False, True) for unit in units]
 
     def shares(left, left_flip, right, right_flip):
         return (left.model == right.model and round(left.w, 3) == round(right.w, 3)
@@ -137,21 +153,25 @@ def orient(units):
         net = unit.strip_nets(flip)[side]
         return lone if net == unit.drain and net != unit.source else 0.0
 
-    costs = [{flip: end_cost(units[0], flip, 0) + turn * flip for flip in (False, True)}]
+    def row_end(unit, flip, side):
+        return away if ends and unit.strip_nets(flip)[side] not in ends else 0.0
+
+    costs = [{flip: end_cost(units[0], flip, 0) + row_end(units[0], flip, 0) + turn * flip for flip in options[0]}]
     choices = []
-    for previous, unit in zip(units, units[1:]):
+    for index in range(1, len(units)):
+        previous, unit = units[index - 1], units[index]
         step, choice = {}, {}
-        for flip in (False, True):
-            options = []
-            for before in (False, True):
+        for flip in options[index]:
+            candidates = []
+            for before in options[index - 1]:
                 cost = costs[-1][before] + turn * flip
-                if not shares(previous, before, unit, flip):
+                if index in breaks or not shares(previous, before, unit, flip):
                     cost += 1 + end_cost(previous, before, -1) + end_cost(unit, flip, 0)
-                options.append((cost, before))
-            step[flip], choice[flip] = min(options, key=lambda option: option[0])
+                candidates.append((cost, before))
+            step[flip], choice[flip] = min(candidates, key=lambda candidate: candidate[0])
         costs.append(step)
         choices.append(choice)
-    flip = min((False, True), key=lambda f: costs[-1][f] + end_cost(units[-1], f, -1))
+    flip = min(options[-1], key=lambda f: costs[-1][f] + end_cost(units[-1], f, -1) + row_end(units[-1], f, -1))
     flips = [flip]
     for choice in reversed(choices):
         flip = choice[flip]
@@ -185,19 +205,26 @@ class Block:
             self.fingers[key] = Finger(self.kit, self.layout, model, w, l)
         return self.fingers[key]
 
-    def add_row(self, units, gates_up=True, dummies=True, sd_nets=None, gate_nets=None, space_below=None):
+    def add_row(self, units, gates_up=True, dummies=True, sd_nets=None, gate_nets=None, space_below=None, ends=()):
         """Queue a row and lay it out along x. `sd_nets` and `gate_nets` give the order of its
-        tracks, nearest the gates first; by default they follow the order of the units."""
+        tracks, nearest the gates first; by default they follow the order of the units. `ends`
+        names the nets that the row should end on, where its dummies stand."""
         if not units:
             raise ParameterError("units", units, "a row needs at least one unit")
-        kinds = {TYPES.get(unit.model) for unit in units}
+        devices = [unit for unit in units if not isinstance(unit, Space)]
+        if not devices:
+            raise ParameterError("units", units, "a row needs at least one unit")
+        kinds = {TYPES.get(unit.model) for unit in devices}
         if None in kinds or len(kinds) > 1:
-            raise ParameterError("units", sorted({unit.model for unit in units}),
+            raise ParameterError("units", sorted({unit.model for unit in devices}),
                                  f"a row holds devices of one type, from {', '.join(TYPES)}")
-        for unit in units:
+        for space in units:
+            if isinstance(space, Space) and not space.width >= 0:
+                raise ParameterError("width", space.width, "a space in a row cannot be negative")
+        for unit in devices:
             if isinstance(unit.fingers, bool) or not isinstance(unit.fingers, int) or unit.fingers < 1:
                 raise ParameterError("fingers", unit.fingers, f"unit of {unit.device or unit.model} needs a positive integer")
-        row = self.layout_row(units, gates_up, dummies, space_below)
+        row = self.layout_row(units, gates_up, dummies, space_below, ends)
         nets = list(dict.fromkeys(strip.net for strip in row.strips))
         gates = list(dict.fromkeys(g.unit.gate for g in row.gates if not g.dummy))
         row.sd_nets = _order("sd_nets", sd_nets, nets)
@@ -206,35 +233,42 @@ class Block:
         self.rows.append(row)
         return row
 
-    def layout_row(self, units, gates_up=True, dummies=True, space_below=None):
+    def layout_row(self, units, gates_up=True, dummies=True, space_below=None, ends=()):
         """A row laid out along x, without queuing it; its gates give the centroids of a trial order."""
-        row = Row(list(units), gates_up, dummies, None, None, space_below)
+        row = Row(list(units), gates_up, dummies, tuple(ends), None, None, space_below)
         self._arrange(row)
         return row
 
     def _arrange(self, row):
-        flips = orient(row.units)
+        units, extra, breaks = [], {}, set()
+        for item in row.units:
+            if isinstance(item, Space):
+                extra[len(units)] = extra.get(len(units), 0.0) + item.width
+                breaks.add(len(units))
+            else:
+                units.append(item)
+        flips = orient(units, row.ends, breaks)
         strips, gates = [], []
         x = 0.0
         previous = None
-        for unit, flip in zip(row.units, flips):
+        for index, (unit, flip) in enumerate(zip(units, flips)):
             finger = self.finger(unit.model, unit.w, unit.l)
             half = finger.source.center().x - finger.active.left
             pitch = finger.drain.center().x - finger.source.center().x
             height = finger.active.height()
             nets = unit.strip_nets(flip)
-            shared = (previous is not None and previous[0].model == unit.model
+            shared = (previous is not None and index not in breaks and previous[0].model == unit.model
                       and round(previous[0].w, 3) == round(unit.w, 3) and strips[-1].net == nets[0])
             if not shared:
                 if strips:
-                    x = strips[-1].x + previous[1] + self.gap + half
+                    x = strips[-1].x + previous[1] + self.gap + half + extra.get(index, 0.0)
                     row.breaks += 1
                 else:
                     x = half
                 strips.append(Strip(x, nets[0], height))
-            for index in range(unit.fingers):
+            for finger_index in range(unit.fingers):
                 left = len(strips) - 1
-                strips.append(Strip(strips[-1].x + pitch, nets[index + 1], height))
+                strips.append(Strip(strips[-1].x + pitch, nets[finger_index + 1], height))
                 gates.append(Gate(unit, strips[left].x + pitch / 2, left, left + 1, unit.l, height, finger))
             previous = (unit, half)
         if row.dummies:
@@ -330,8 +364,11 @@ class Block:
         space = self.kit.rule("Gat_b")
         ends = {}
         for row in (lower, upper):
+            # an off gate clears the shared landings when its own end stops a poly space short of them
+            bottom = row.gate_offsets[net] - landing / 2
             on = [(row.x0 + g.x, max(g.l, landing)) for g in row.gates if not g.dummy and g.unit.gate == net]
-            off = [(row.x0 + g.x, g.l) for g in row.gates if g.dummy or g.unit.gate != net]
+            off = [(row.x0 + g.x, g.l) for g in row.gates
+                   if (g.dummy or g.unit.gate != net) and bottom - self._gate_end(row, g) < space - 1e-9]
             ends[row.gates_up] = (on, off)
         for (on, _), (other_on, other_off) in ((ends[True], ends[False]), (ends[False], ends[True])):
             for x, width in on:
@@ -345,6 +382,12 @@ class Block:
                 if any(abs(x - other) < (width + l) / 2 + space for other, l in other_off):
                     return False
         return True
+
+    def _gate_end(self, row, gate):
+        """How far from the base a gate's poly reaches towards the gate tracks."""
+        if gate.dummy:
+            return gate.height + self.endcap
+        return row.gate_offsets[gate.unit.gate] + max(GATE_TRACK, self.pad) / 2
 
     def join(self, net, xs, y):
         """A Metal4 bar at height `y` joining the Metal3 straps of `net` at `xs`."""
@@ -484,6 +527,18 @@ class Block:
             draw.pin(self.kit, self.cell, "Metal3", db.DBox(x - STRAP / 2, y - width / 2, x + STRAP / 2, y + width / 2), net)
         return low, high
 
+    def spans(self, net, rows=None):
+        """For each track of `net` in `rows` that something already reaches, its leftmost and
+        rightmost connection; call it after draw_rows."""
+        spans = []
+        for row, kind, _ in self.track_heights(net, rows):
+            if kind == "gate" and row.shares_with is not None and net == row.gate_nets[-1]:
+                row = row.shares_with
+            xs = self.reach.get((id(row), kind, net))
+            if xs:
+                spans.append((min(xs), max(xs)))
+        return spans
+
     def draw_tracks(self, rows=None):
         """Each track, from its leftmost to its rightmost connection."""
         for row in rows or self.rows:
@@ -511,3 +566,45 @@ def _order(name, given, nets):
     if missing:
         raise ParameterError(name, list(given), f"no track for net {missing[0]} of a row")
     return [net for net in given if net in nets]
+
+
+def nearest_reach(spans):
+    """The interval of x over which a strap adds the least track length to reach every span
+    (low, high)."""
+    if not spans:
+        raise ParameterError("spans", spans, "no track to reach")
+
+    def added(x):
+        return sum(max(0.0, low - x) + max(0.0, x - high) for low, high in spans)
+
+    points = sorted({value for span in spans for value in span})
+    least = min(added(x) for x in points)
+    best = [x for x in points if added(x) <= least + 1e-9]
+    return best[0], best[-1]
+
+
+def legalize(straps, left, right, step=0.05):
+    """A place for each strap (net, wanted x, low, high, space), taken in order: the one nearest
+    its wanted x that keeps the strap within left and right and, from every strap of another net
+    placed before it whose span in y comes within STRAP of its own, a centre distance of at least
+    STRAP plus the larger of their spaces."""
+    placed = []
+    for net, wanted, low, high, space in straps:
+        least, most = left + STRAP / 2, right - STRAP / 2
+        if least > most:
+            raise ParameterError("straps", net, f"no room between x = {left:.3f} and {right:.3f}")
+        start = min(max(wanted, least), most)
+        limit = int((most - least) / step) + 2
+        for index in range(2 * limit + 1):
+            offset = (index + 1) // 2 * step * (1 if index % 2 else -1)
+            x = start + offset
+            if not least - 1e-9 <= x <= most + 1e-9:
+                continue
+            if all(other == net or high + STRAP <= other_low or other_high + STRAP <= low
+                   or abs(x - other_x) >= STRAP + max(space, other_space) - 1e-9
+                   for other, other_x, other_low, other_high, other_space in placed):
+                break
+        else:
+            raise ParameterError("straps", net, f"no place between x = {left:.3f} and {right:.3f}")
+        placed.append((net, x, low, high, space))
+    return [x for _, x, _, _, _ in placed]
