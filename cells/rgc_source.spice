@@ -6,7 +6,7 @@
 XM0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=30u l=1.2u ng=3 m=1
 XM1 X IBIAS VSS VSS sg13_lv_nmos w=390u l=1.2u ng=39 m=1
 * cascode, short and narrow to keep G2 and the output light
-XM2 OUT G2 X VSS sg13_lv_nmos w=14u l=0.16u ng=2 m=1
+XM2 OUT G2 X VSS sg13_lv_nmos w=10u l=0.16u ng=2 m=1
 * error amplifier: pmos inputs folded into nmos cascodes, long pmos mirror load
 XMP1 F1 X CS VDD sg13_lv_pmos w=24u l=0.5u ng=4 m=1
 XMP2 F2 VX CS VDD sg13_lv_pmos w=24u l=0.5u ng=4 m=1
