@@ -1,8 +1,9 @@
 Design review
 =============
 
-The folding amplifier was reviewed in two rounds before any of it was built. Each fault
-below was shown with a failing case and fixed in the architecture. The last column names
+The folding amplifier was reviewed in two rounds before any of it was built, and again
+after the first cells and the folder's schematic (fourth and fifth versions of the plan).
+Each fault below was shown with a failing case and fixed in the architecture. The last column names
 the test or sign-off run that covers the fault in this project. Where that test does not
 exist yet, the row says so.
 
@@ -29,7 +30,7 @@ exist yet, the row says so.
      - The dummy's cascode drain on OUTP lowered the bandwidth to 513 to 577 MHz at the slow hot corners.
      - breaks bandwidth
      - The current-mode readout moves the pair drains and the dummy onto the folding nodes.
-     - The ac bench at every corner on the schematic: 536 MHz at slow_hot and fast_slow_hot, so the row is open. Not covered after extraction yet: the folder has no layout.
+     - The ac bench at every corner on the schematic: 536 MHz at slow_hot and fast_slow_hot with the first tails, 548 and 545 MHz with the lean ones (commit e7501ff), so the row is open. Not covered after extraction yet: the folder has no layout.
    * - DR4
      - crossing_error was simulated at the typical corner only and reached about 5.1 mV at slow_hot unseen.
      - hides a binding row
@@ -44,27 +45,27 @@ exist yet, the row says so.
      - Body effect left the pair 0 tail at 0.239 V at slow_cold, below what the cascode needs.
      - breaks rgc_rout
      - The input range moves up and a headroom row holds the tail voltage.
-     - tail_headroom_mv (at least 150 mV) from the dc bench at every corner on the schematic: 137.8 mV at slow_cold with the first sizing, so the row is on the pending list.
+     - tail_headroom_mv (at least 150 mV) from the dc bench at every corner on the schematic: 137.8 mV at slow_cold with the first sizing and 139.2 mV with the lean tails (commit e7501ff), so the row is on the pending list.
    * - DR7
      - M1 in moderate inversion had Vdsat above VX, and the RGC gave 0.17 to 0.56 MOhm.
      - breaks rgc_rout
      - Weak-inversion M1, long M2, error amplifier gain of at least 40 dB.
-     - The rout bench (``benches/rout.sp``) at every corner after extraction: lowest figure 2.53 MOhm at fast_hot and 2.75 MOhm at fast_slow_hot, both at the low end of the sweep (``signoff run`` on commit 9de676b). The 10 Hz output resistance agrees with gm2 ro2 ro1 A at typical in ``tests/test_rout_hand.py``.
+     - The rout bench (``benches/rout.sp``) at every corner after extraction: lowest figure 2.58 MOhm at slow_hot and 2.61 MOhm at fast_hot, both at the low end of the sweep, for the lean tail (``signoff run`` on commit e7501ff; the first tail gave 2.53 MOhm at fast_hot on commit 9de676b). The 10 Hz output resistance agrees with gm2 ro2 ro1 A at typical in ``tests/test_rout_hand.py`` (36.56 against 36.43 MOhm on the lean tail).
    * - DR8
      - The error amplifier's inputs leave saturation below the cascode gate voltage, so the loop loses its gain.
      - breaks the RGC
      - Long, narrow amplifier inputs sized at slow_fast_cold, and an x_shift_mv row.
-     - ``benches/rgc_op.sp`` at every corner on the schematic (``signoff sim signoff/folder.toml rgc_op --schematic``): the inputs MP1 and MP2 are saturated by at least 125 mV (fast_hot). The row x_shift holds X within 0.28 mV over the rout sweep at every corner after extraction. The amplifier is a folded cascode rather than the plan's simple pair, to reach the loop gain that rout needs at 1 MHz. rout at slow_cold at the low end is 4.49 MOhm after extraction.
+     - The rgc_op bench (``benches/rgc_op.sp`` through ``python3 -m autra.loop``) prints the margins at the low end of the rout sweep at every corner after extraction: the inputs MP1 and MP2 of the lean tail are saturated by at least 59 mV (fast_hot), and by 36 mV in the worst of 30 mismatch samples there. The row x_shift holds X within 0.29 mV over the rout sweep at every corner after extraction. The amplifier is a folded cascode rather than the plan's simple pair, to reach the loop gain that rout needs at 1 MHz. rout at slow_cold at the low end is 4.75 MOhm after extraction (``signoff run`` on commit e7501ff).
    * - DR9
      - The offset budget left out the amplifier offset and the far pair's end effect, and took the worse of two crossings as one.
      - breaks crossing_error
      - Weak-inversion pairs behind the readout, the amplifier term budgeted, the statistic taken as 3.1 sigma.
-     - The dc bench on 30 samples at every corner, on the schematic: mean plus 3 sigma reaches 10.05 mV at fast_hot with the first sizing, so the row is open for the sizing study. The amplifier's and the far pair's terms are not yet budgeted one by one.
+     - The dc bench on 30 samples at every corner, on the schematic: mean plus 3 sigma reaches 10.05 mV at fast_hot with the first sizing, and 8.98 mV with the lean tails (commit e7501ff), so the row is open for the sizing study. The amplifier's and the far pair's terms are not yet budgeted one by one.
    * - DR10
      - At a crossing the balanced pair splits a tail disturbance equally, so the differential ac response cannot show a badly damped RGC.
      - weakens a check
      - A step bench on one tail with the tail-node capacitance, and rgc_overshoot_pct at most 10 %.
-     - The step bench (``benches/step.sp``) at every corner after extraction: at most 4.02 % at slow_cold (commit 9de676b). The tail-node capacitance is an estimate of 150 fF until the folder is extracted.
+     - The step bench (``benches/step.sp``) at every corner after extraction: at most 3.29 % at slow_cold for the lean tail (commit e7501ff; 4.02 % for the first tail on commit 9de676b). The tail-node capacitance is an estimate of 150 fF until the folder is extracted. The loop's own damping is held by the row rgc_phase_margin (at least 45 degrees, with the loop cut at the gate of M2): 52.9 to 60.4 degrees in the same run.
    * - DR11
      - With a fixed cascode gate the folding node moved from 0.885 V to 1.07 V, and the top pair took back 15 % of its tail at fast_hot.
      - breaks swing
@@ -84,12 +85,61 @@ exist yet, the row says so.
      - VX reaches 0.191 V at the hot wcs corners, so a tail needs about 0.29 V, but the headroom row and the rout bench started at 0.25 V.
      - weakens a check
      - tail_headroom_mv of at least 150 mV, and the rout bench starts at V(X) + 0.15 V read in the same run.
-     - The rout bench starts at V(X) + 0.15 V read in the same run and prints x_low_v and vds2_low_v at the low end (slow_hot: X at 0.194 V, rout 2.76 MOhm; fast_slow_hot: X at 0.195 V, rout 2.75 MOhm, after extraction on commit 9de676b). tail_headroom_mv is measured by the dc bench on the schematic (137.8 mV at slow_cold, on the pending list).
+     - The rout bench starts at V(X) + 0.15 V read in the same run and prints x_low_v and vds2_low_v at the low end (slow_hot: X at 0.194 V, rout 2.58 MOhm; fast_slow_hot: X at 0.195 V, rout 2.99 MOhm, after extraction on commit e7501ff). tail_headroom_mv is measured by the dc bench on the schematic (139.2 mV at slow_cold with the lean tails, on the pending list).
 
 Not examined in either round: delete_guard_ring, the 1.08 V stretch rows and the CI
 time. delete_guard_ring is covered by the project's guard-ring check: ``signoff run
 signoff/folder.toml`` reports it caught, with the check printing that the pair's devices
 lie outside any closed p+ ring.
+
+The fourth version followed the first drawn cells and the folder's schematic with real
+tails. Of its faults, those below are covered so far. DR17 (the sizing study's
+sensitivity estimate) and DR18 (the folder's crossover) come with the sizing study and
+the folder's layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR15
+     - The crossing error takes the larger absolute error of two crossings as mean plus 3 sigma, which is only 2.6 to 2.9 sigma of the signed error, so a row at 4 mV can pass an error of 4.03 mV at 3 sigma.
+     - hides a binding row
+     - The locked table adds crossing_error_t1 and crossing_error_t3, each crossing's signed error held within -4 and +4 mV as mean minus and plus 3 sigma.
+     - ``autra/measure.py`` prints crossing_error_t1_mv and crossing_error_t3_mv (crossing minus its own tap in the same run, the whole range for a missing crossing). ``tests/test_dc_measure.py`` holds cases either side of both limits in both senses, and ``tests/test_folder_second.py`` checks both against ngspice's own crossing measures within 0.02 mV at typical. ``signoff run`` on commit e7501ff simulates both rows on 30 samples at every corner on the schematic: -7.48 to +10.64 mV at T1 and -11.25 to +8.03 mV at T3 at fast_hot, 1.5 to 2.3 mV beyond the absolute row's reading at every corner (``doc/sizing.rst``). Both are on the pending list.
+   * - DR16
+     - The area budget had no margin, priced the lean tail at 3.3 um2 drawn per um2 of gate against the first tail's 4.8, and had no line for tap capacitors.
+     - breaks area
+     - Block budget 18,900 um2 with a tap-capacitor line; each tail at most 2,500 um2 drawn on rows of shared diffusion, held by a ``[[goal]]``.
+     - The shared-diffusion rows of ``autra/rows.py`` draw rgc_source at 2292.7 um2 for 746.8 um2 of gate (3.07 um2 per um2), and source_pair at 267.0 um2 instead of 380.9 um2 (``signoff run`` on commit e7501ff). The goal on rgc_source.area_um2 (at most 2,500 um2) passes in that run. The folder's area row waits for its layout.
+   * - DR19
+     - shrink_tail was judged by spec:crossing_error, a sampled row, which would add 210 dc runs on a rebuilt copy to every CI run.
+     - breaks CI time
+     - shrink_tail fails spec:position_error, a nominal row.
+     - The fault shrink_tail (``tests/faults/shrink_tail.patch``, written by ``tests/faults/make_tail_copies.py``) gives tail 0 a copy of rgc_source with M1 at half width, and ``signoff run`` on commit e7501ff reports it caught by spec:position_error on the schematic, where the position error reaches 59.7 to 90.7 mV. ``tests/test_folder_schematic.py`` fails while the patch differs from the one that the script writes from the present cells. The layout part of the fault comes with the folder's layout.
+
+The fifth version adds the regulated readout. Of its faults, the tail's part of DR21 is
+covered here. DR20 and the rest of DR21 come with the readout and the sizing study, and
+DR22 to DR24 with the readout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR21
+     - The steering point of the readout could not pass the 10 % gate, and its supply of 1.455 mA assumed lean tail amplifiers of 16 uA while the tail table allowed 30 uA.
+     - blocks sign-off
+     - The tail's amplifier and bias budget is 20 uA at typical; the string's current is a lever of the study.
+     - The row rgc_amplifier_current (at most 20 uA at typical) on the rgc_op bench, which measures everything that the cell's VDD feeds: 16.17 uA at typical after extraction, 15.4 to 18.0 uA over the corners (``signoff run`` on commit e7501ff). The folder's schematic with these tails draws 1.102 to 1.162 mA (``doc/sizing.rst``). The study's part is not built yet.
 
 A second reading of the plan, made without simulation, gave one more case, which the
 project keeps as its own.
@@ -107,4 +157,4 @@ project keeps as its own.
      - A tail sized in the folder's own schematic could differ from the rgc_source that the rout and step benches measure, and LVS would pass on both, so a folder could ship with a tail that no bench measured.
      - hides a binding row
      - ``cells/folder.spice`` holds no tail devices: its two tails and the dummy are instances of the subcircuit rgc_source from ``cells/rgc_source.spice``, the one file that the rout, step and zout benches and signoff's LVS of rgc_source read. A sizing study changes the tail in that file. A fault that needs one different tail uses a renamed copy of the subcircuit.
-     - ``tests/test_folder_schematic.py`` requires all three tails to be instances of rgc_source and the folder schematic to define no other subcircuit; the fault tail_copy_in_folder (a local copy with a smaller cascode for tail 0) is caught by it in ``signoff run``. shrink_tail is not built yet: it must fail spec:crossing_error, which the first sizing misses already.
+     - ``tests/test_folder_schematic.py`` requires all three tails to be instances of rgc_source and the folder schematic to define no other subcircuit; the fault tail_copy_in_folder (a local copy with a narrower cascode for tail 0) is caught by it in ``signoff run``. Both faults that carry a copy of the cell are written from ``cells/rgc_source.spice`` by ``tests/faults/make_tail_copies.py``, and the same test fails while a copy is out of date.

@@ -132,14 +132,23 @@ The regulated-cascode tail of every pair of the folding amplifier and of its dum
 source. M1 is mirrored from IBIAS through M0 and runs in weak inversion, M2 cascodes it,
 and an error amplifier holds node X, the drain of M1, at the reference VX by driving the
 gate of M2. The amplifier is a folded cascode: PMOS inputs MP1 (gate X) and MP2 (gate VX)
-fold into NMOS cascodes MNC1 and MNC2 over the sinks MN1 and MN2, and a PMOS mirror
-MPL1/MPL2 loads them. Its output G2 sits about one Vgs of M2 above X, so the inputs are
-long enough to keep their drains below their sources by more than Vdsat at every corner
-(design review DR8). MN5, MP5 and MP7 bias the amplifier from IBIAS, and MN7 stacked
-on MN8 sets the cascode bias VNC, which keeps F1 between 0.32 and 0.38 V. The gate of
-MCC loads G2 and keeps the loop well damped, so that the tail's output does not ring
-near 300 MHz (``doc/sizing.rst``). The gate of MCS loads CS, so that near the loop's
-unity gain MP1 alone drives F1.
+fold into NMOS cascodes MNC1 and MNC2 over the sinks MN1 and MN2, and a long PMOS mirror
+MPL1/MPL2 loads them. Its output G2 sits about one Vgs of M2 above X, so the inputs run
+in weak inversion with their drains held well below their sources (design review DR8).
+MN5, MP5 and MP7 bias the amplifier from IBIAS, and MN7 stacked on MN8 sets the cascode
+gate VNC. The two diodes have temperature slopes of opposite sign, which keeps F1 between
+0.32 and 0.38 V at every corner, above the sinks' Vdsat and below the inputs' limit.
+
+The amplifier and its bias draw 16.2 uA at typical, a quarter of the first tail's 66 uA.
+At that current the loop's second pole, set by F1, lies near the unity-gain frequency,
+so the loop is shaped by two gate capacitors. MCC on G2 sets the unity-gain frequency
+(75 to 115 MHz) and with it the output impedance at 1 MHz. MCS on CS holds the inputs'
+common source at high frequency, so near unity gain MP1 alone drives F1 with its full
+transconductance and the phase lag of the mirror's pole-zero pair drops out. M2 is short
+and narrow, because its gate loads G2 and its drain loads the output. A wider M2 gains
+little rout and raises the tail's output admittance near the folder's bandwidth: on the
+folder's schematic (``signoff sim signoff/folder.toml ac --schematic``), an M2 of 10 um
+gives 545 MHz at fast_slow_hot against 523 MHz with 14 um.
 
 In the block, the IBIAS ports of all tails are joined and fed with one current each, so
 the M0 fingers of all tails form one reference and the gates of every M1 are one net.
@@ -153,7 +162,7 @@ port        layer      function
 OUT         Metal3     tail current output, drain of M2
 VX          Metal3     reference for node X, a gate input
 IBIAS       Metal3     bias current input, 10 uA, gate and drain of M0
-VDD         Metal3     supply, and the n+ ring around the PMOS rows
+VDD         Metal3     supply of the amplifier and its bias, and the n+ ring
 VSS         Metal3     ground, and the p+ ring around the cell
 X           Metal3     label only, for probing the drain of M1
 ==========  =========  ==========================================================
@@ -163,7 +172,7 @@ device      W / L (um), fingers     role
 ==========  ======================  ==================================
 M0          30 / 1.2, 3             reference diode, 10 uA
 M1          390 / 1.2, 39           current device, 13 times M0
-M2          14 / 0.16, 2            cascode
+M2          10 / 0.16, 2            cascode
 MP1, MP2    24 / 0.5, 4             amplifier inputs
 MPT         16 / 1, 2               input tail
 MN1, MN2    26 / 1.6, 4             folding sinks
@@ -177,6 +186,9 @@ MN8         3 / 1.2, 1              cascode bias, lower diode
 MCC         1.8 / 1.6, 1            gate capacitor on G2
 MCS         5.4 / 2, 1              gate capacitor on CS
 ==========  ======================  ==================================
+
+The summed gate area is 746.8 um2, against 1,033.4 um2 in the first tail. M0 and M1 are
+unchanged (504 um2 of it).
 
 Every device is drawn on the shared rows, and all nine rows stand in one column. The
 mirror takes the three rows at the bottom. Each holds 13 fingers of M1 and one of M0 on
@@ -223,23 +235,23 @@ counts, or an M1 of fewer than two fingers raise ``ParameterError`` naming the d
 parameter.
 
 The picture is made by ``klayout -zz -r doc/layout_png.py -rd gds=build/gds/rgc_source.gds -rd png=doc/rgc_source.png``
-on commit 717015d.
+on commit e7501ff.
 
 F1 and F2 set the second pole of the loop and G2 is its dominant node, so their wiring is
 kept short. The wiring capacitance of each net below is the sum of the Cw capacitors that
 touch it in ``build/extracted/rgc_source.spice``, written by ``signoff extract
-signoff/folder.toml rgc_source`` on commit 717015d.
+signoff/folder.toml rgc_source`` on commit e7501ff.
 
 =====  ===========
 net    wiring (fF)
 =====  ===========
 F1     10.5
-F2     10.7
-G2     8.8
+F2     10.6
+G2     8.7
 D2     17.5
 CS     11.7
-X      58.2
-VNC    17.7
+X      57.5
+VNC    17.5
 =====  ===========
 
 Most of D2 is the gate of the load mirror. The extraction counts poly over NWell as
@@ -247,50 +259,98 @@ wiring, gate area included, so the 86.4 um2 of MPL1 and MPL2 alone give 7.6 fF a
 87 aF/um2. A copy of the layout without any Metal2 or Metal3 on D2, put through the same
 Magic extraction, still gives D2 14.9 fF.
 
-Figures after extraction, from ``signoff sim signoff/folder.toml -j 3 rgc_op rout step``
-at the seven corners on commit 717015d. The rgc_op bench cuts the loop at the gate of M2,
-the rout bench sweeps the output from V(X) + 0.15 V to 1.0 V, and the step bench steps
-the gate of a 60/0.5 um pair device above the tail by 50 mV with 150 fF on the tail node.
+Figures after extraction at every corner, from ``signoff run signoff/folder.toml -j 6``
+on commit e7501ff (``build/signoff/folder/spec/values.csv``), beside those of the first
+tail. The first tail's rout, x_shift and overshoot come from the run on commit 9de676b;
+its phase margin comes from ``signoff sim signoff/folder.toml rgc_op`` with the rgc_op
+bench of commit 79b0bd1 on the first tail's layout (commit 1e08454). The rgc_op bench cuts
+the loop at the gate of M2 (``python3 -m autra.loop``), the rout bench sweeps the output
+from V(X) + 0.15 V to 1.0 V, and the step bench steps the gate of a 60/0.5 um pair
+device above the tail by 50 mV with 150 fF on the tail node.
 
-==============  =============  ===========  ============  =============  ==============
-corner          phase margin   unity gain   rout (MOhm)   x_shift (mV)   overshoot (%)
-                (deg)          (MHz)
-==============  =============  ===========  ============  =============  ==============
-typical         56.97          94.78        4.03          0.14           3.58
-slow_cold       60.83          105.22       4.48          0.13           3.94
-slow_hot        57.66          75.21        2.81          0.24           3.44
-fast_cold       56.33          110.89       4.79          0.09           3.61
-fast_hot        53.91          77.15        2.57          0.20           3.19
-slow_fast_cold  57.63          112.63       4.73          0.11           3.86
-fast_slow_hot   55.73          75.30        2.95          0.19           3.18
-limit                                       at least 2    at most 10     at most 10
-==============  =============  ===========  ============  =============  ==============
+==============  ===============  ===============  ===============  ===============
+corner          rout (MOhm)      x_shift (mV)     overshoot (%)    phase margin
+                lean / first     lean / first     lean / first     (deg), lean /
+                                                                   first
+==============  ===============  ===============  ===============  ===============
+typical         4.39 / 3.88      0.14 / 0.14      2.95 / 3.58      55.9 / 46.3
+slow_cold       4.75 / 4.49      0.16 / 0.08      3.29 / 4.02      60.4 / 45.8
+slow_hot        2.58 / 2.76      0.29 / 0.27      2.88 / 3.59      57.6 / 49.0
+fast_cold       5.47 / 4.56      0.09 / 0.09      2.92 / 3.54      55.1 / 43.3
+fast_hot        2.61 / 2.53      0.20 / 0.28      2.63 / 3.12      52.9 / 47.6
+slow_fast_cold  5.33 / 4.54      0.12 / 0.08      3.15 / 3.90      56.4 / 42.3
+fast_slow_hot   2.99 / 2.75      0.20 / 0.27      2.64 / 3.19      54.9 / 49.7
+limit           at least 2       at most 10       at most 10       at least 45
+==============  ===============  ===============  ===============  ===============
 
-The lowest output impedance lies at the low end of the sweep at every corner, where M2
-has 150 mV across it. Saturation margins (Vds - Vdsat in mV, magnitudes for the PMOS
-inputs) at that point, from ``signoff sim signoff/folder.toml rgc_op --schematic``:
+The phase margin is also printed with the bench's unity-gain frequency and DC loop gain
+(75 to 115 MHz and 41 to 50 dB). It is compared with the closed loop's ringing after a
+current step into X at typical on the schematic (``tests/test_loop.py``), which must
+agree within 6 degrees. On the lean tail the cut gives 55.4 degrees and the decay of the
+ringing 56.1 degrees; on the first tail the two gave 49.8 and 48.6 degrees.
 
-==============  ======  ======  ======  ======  ======  ======
-corner          M1      M2      MP1     MP2     X (V)   G2 (V)
-==============  ======  ======  ======  ======  ======  ======
-typical         55.5    -5.0    330.6   332.0   0.174   0.629
-slow_cold       95.7    22.4    471.5   476.2   0.189   0.724
-slow_hot        40.3    -42.7   247.0   255.2   0.194   0.663
-fast_cold       60.8    18.2    354.3   351.7   0.156   0.586
-fast_hot        4.7     -47.7   130.2   124.9   0.160   0.522
-slow_fast_cold  61.4    21.5    374.9   375.1   0.155   0.660
-fast_slow_hot   39.5    -47.9   227.5   230.8   0.195   0.587
-==============  ======  ======  ======  ======  ======  ======
+The rgc_op bench also prints the operating point at the low end of the rout sweep, where
+M2 has 150 mV across it. Saturation margins (Vds - Vdsat in mV, magnitudes for the PMOS)
+and currents there, after extraction, from the same run:
 
-The amplifier inputs stay saturated by at least 125 mV. M2 is below the model's Vdsat
-at the low end of the sweep at typical and at the hot corners, because at 125 C even a
-weak-inversion device needs about 4 kT/q (137 mV) and its Vdsat reads 190 mV. The loop
-makes up for it there, and the rout figures above include that point. The tail current
-is 113 to 139 uA over the corners after extraction (step bench), 124 uA at typical,
-because M1 sees a lower drain voltage than M0.
+==============  ======  ======  ======  ======  ======  ======  =========  =========
+corner          M1      M2      MP1     MN1     MNC1    G2 (V)  amplifier  cascode
+                                                                (uA)       (uA)
+==============  ======  ======  ======  ======  ======  ======  =========  =========
+typical         55.0    -26.6   173.6   224.7   255.8   0.730   16.17      2.67
+slow_cold       94.6    -0.5    242.4   282.8   334.6   0.822   15.43      3.52
+slow_hot        39.6    -57.7   118.9   213.2   232.1   0.770   17.14      2.63
+fast_cold       60.4    -8.0    192.7   223.1   260.1   0.684   15.50      2.62
+fast_hot        4.3     -66.8   59.0    163.0   142.6   0.626   17.96      2.03
+slow_fast_cold  60.7    -2.2    164.7   270.2   284.3   0.759   15.56      3.26
+fast_slow_hot   39.3    -66.6   144.5   169.7   202.4   0.694   17.45      2.20
+==============  ======  ======  ======  ======  ======  ======  =========  =========
 
-The cell's area in ``signoff run signoff/folder.toml -j 3 --only drc,lvs,pex`` on commit
-717015d is 2306.9 um2, 3.09 um2 for each um2 of gate (747.5 um2).
+Every amplifier device is saturated at every corner. The least cascode current over 30
+mismatch samples is 1.74 uA at fast_hot and 2.90 uA at slow_fast_cold (row
+rgc_cascode_current, at least 1 uA), and in those samples the least margin of MP1 is
+36 mV, at fast_hot (``signoff sim signoff/folder.toml rgc_op --corner fast_hot``). M2 is
+below the model's Vdsat at the low end of the sweep, because at 125 C even a
+weak-inversion device needs about 4 kT/q (137 mV); the loop makes up for it, and the rout
+figures include that point. The tail current is 113 to 139 uA over the corners after
+extraction (step bench), 124 uA at typical, because M1 sees a lower drain voltage than
+M0. After a ramp of VDD and the bias currents from every node at 0 V, the tail current
+10 us later lies within 0.0005 % of its operating point at every corner (row
+rgc_startup).
+
+Two tails on one IBIAS, as the folder's tails are, differ in current only through M1 and
+their amplifiers, because their M0 fingers form one reference. The tail_match bench
+prints that difference in percent of one tail's current. Sigma over 30 fixed-seed
+samples after extraction, from ``signoff sim signoff/folder.toml tail_match --samples
+30`` (the first tail on its layout of commit 1e08454, the lean one on commit e7501ff):
+
+==============  ======  ======
+corner          lean    first
+==============  ======  ======
+typical         0.463   0.599
+slow_cold       0.587   0.764
+slow_hot        0.354   0.443
+fast_cold       0.575   0.760
+fast_hot        0.360   0.441
+slow_fast_cold  0.586   0.765
+fast_slow_hot   0.346   0.439
+==============  ======  ======
+
+The 30 samples read lower for the lean tail at every corner, but that is their draw.
+Extraction splits each device into fingers, and the number and order of the fingers
+decide which random values fall on M1. On the schematics at fast_hot, the same 400 seeds
+give 0.510 % for the lean tail and 0.479 % for the first. M1 is the same in both, and the
+lean amplifier's offset adds 0.22 % against the first one's 0.17 % (400 samples with the
+mismatch of M0, M1 and M2 turned off through the kit's mm_ok). Its inputs (0.14 %) and
+its sinks (0.17 %, 300 samples each) share that part. Larger inputs cost phase margin and
+larger sinks cost current within the 20 uA budget, so the lean tail is about 6 % worse
+than the first in truth, which 30 samples cannot resolve. The rows tail_mismatch (every
+corner) and tail_mismatch_fast_hot hold it to the first tail's figures after extraction
+(at most 0.77 % and 0.44 %).
+
+The cell's area in ``signoff run signoff/folder.toml -j 6`` on commit e7501ff is
+2292.7 um2, 3.07 um2 for each um2 of gate (746.8 um2), against 5435.2 um2 and 5.26 for
+the first tail. A ``[[goal]]`` in ``signoff/folder.toml`` holds it to 2,500 um2.
 
 resistor_string
 ---------------

@@ -83,6 +83,50 @@ folding node's pole (gm of MC against the pair drains, MB and the dummy tail) do
 The bandwidth figure is therefore checked against ngspice's own -3 dB measure of the same
 run (``tests/test_folder_second.py``).
 
+The folder with lean tails
+--------------------------
+
+The tails were then redrawn lean (``rgc_source`` in ``doc/primitives.rst``): the same
+M0 and M1, and an amplifier and bias of 16.2 uA at typical in place of 66 uA. The rest
+of the folder keeps the first sizing. Figures of the folder's schematic with the lean
+tails, from ``signoff run signoff/folder.toml -j 6`` on commit e7501ff
+(``build/signoff/folder/spec/values.csv``); the crossing errors are over 30 mismatch
+samples, as mean minus and plus 3 sigma for the signed figures of T1 and T3 and as mean
+plus 3 sigma for the larger absolute one.
+
+==============  ===============  ===============  =========  =======  =========  ========  ========
+corner          crossing error   crossing error   crossing   swing    bandwidth  supply    tail
+                T1 (mV)          T3 (mV)          error                          current   headroom
+                                                  (mV)       (mV)     (MHz)      (mA)      (mV)
+==============  ===============  ===============  =========  =======  =========  ========  ========
+typical         -6.68 .. 7.44    -8.06 .. 7.24    6.35       141.8    633.5      1.129     221.0
+slow_cold       -6.03 .. 6.34    -7.04 .. 6.66    5.53       162.2    616.5      1.102     139.2
+slow_hot        -7.21 .. 9.51    -10.17 .. 7.83   8.03       122.7    547.5      1.108     215.0
+fast_cold       -5.99 .. 6.62    -7.17 .. 6.48    5.69       143.8    711.2      1.162     241.6
+fast_hot        -7.48 .. 10.64   -11.25 .. 8.03   8.98       107.0    622.7      1.161     317.4
+slow_fast_cold  -6.21 .. 6.85    -7.40 .. 6.68    5.84       129.7    716.7      1.125     188.2
+fast_slow_hot   -6.77 .. 9.37    -10.03 .. 7.40   8.12       132.9    545.1      1.142     267.0
+limit           -4 .. 4          -4 .. 4          at most 4  >= 100   >= 600     <= 1.5    >= 150
+==============  ===============  ===============  =========  =======  =========  ========  ========
+
+The supply current falls by 150 to 190 uA at every corner, three tails of about 50 uA
+each, and the largest is now 1.162 mA at fast_cold. The bandwidth at the two slow-NMOS
+hot corners rises from 536 to 545 and 548 MHz, because the lean tail's output admittance
+near those frequencies is lower (an M2 of 14 um, tried on the same schematic, gave 522 and
+523 MHz). Without mismatch both crossings sit within 1.08 mV of their taps. With it the
+signed figures read 1.5 to 2.3 mV beyond the absolute one at every corner (for example
+-11.25 mV at T3 against 8.98 mV at fast_hot), the low reading of the absolute statistic
+that the signed rows were added for (design review DR15). The crossing error, the
+bandwidth and the tail headroom stay on the pending list for the sizing study. The stretch
+rows at 1.08 V give a smallest swing of 101.9 mV (fast_hot) and a lowest bandwidth of
+536.0 MHz (fast_slow_hot).
+
+The fault shrink_tail gives tail 0 a copy of rgc_source with M1 at half width. On the
+same schematic its dc bench moves a crossing 60 to 91 mV from its ideal place (position
+error 59.7 mV at fast_cold to 90.7 mV at slow_hot, ``signoff sim signoff/folder.toml dc
+--schematic --samples 0`` on a patched copy of commit e7501ff), and ``signoff run`` reports it caught by
+spec:position_error, a nominal row that adds seven dc runs (design review DR19).
+
 Run times
 ---------
 
@@ -110,3 +154,6 @@ to ``nproc``).
    * - 2026-12-20
      - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone: install, unit tests, guard-ring check and the sign-off run (commit 4b887c4)
      - 93.3 s
+   * - 2026-12-21
+     - ``signoff run signoff/folder.toml -j 6`` alone: six cells, the folder's dc (210 mismatch runs) and ac benches on its schematic, rout, step and rgc_op after extraction, 60 mismatch runs of rgc_op, 30 of tail_match at typical, six faults (commit e7501ff)
+     - 234.3 s
