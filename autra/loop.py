@@ -146,8 +146,7 @@ def main(argv=None):
     except (LoopError, measure.MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -450,9 +450,14 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure {argv[0]}: {error}", file=sys.stderr)
         return 1
+    print_figures(figures)
+    return 0
+
+
+def print_figures(figures):
+    """Each figure as 'name = number', the form that signoff reads."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -148,17 +148,14 @@ def test_m1_needs_a_finger_in_each_outer_row(kit, layout):
         rgc.rgc_source(kit, layout, wrong)
 
 
-def test_unequal_sinks_refused(kit, layout):
+@pytest.mark.parametrize("device, size, message", [
+    ("MN2", (19.5, 1.6, 3), r"MN2.ng=3: MN1 and MN2 are crossed in common-centroid order.*MN1 has 4"),
+    ("MP2", (40.0, 0.5, 5), r"MP2.ng=5: MP1 and MP2 are crossed"),
+])
+def test_unequal_crossed_pair_refused(kit, layout, device, size, message):
     wrong = sizes()
-    wrong["MN2"] = (19.5, 1.6, 3)
-    with pytest.raises(ParameterError, match=r"MN2.ng=3: MN1 and MN2 are crossed in common-centroid order.*MN1 has 4"):
-        rgc.rgc_source(kit, layout, wrong)
-
-
-def test_unequal_inputs_refused(kit, layout):
-    wrong = sizes()
-    wrong["MP2"] = (40.0, 0.5, 5)
-    with pytest.raises(ParameterError, match=r"MP2.ng=5: MP1 and MP2 are crossed"):
+    wrong[device] = size
+    with pytest.raises(ParameterError, match=message):
         rgc.rgc_source(kit, layout, wrong)
 
 
