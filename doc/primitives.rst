@@ -336,7 +336,9 @@ slow_fast_cold  0.586   0.765
 fast_slow_hot   0.346   0.439
 ==============  ======  ======
 
-The 30 samples read lower for the lean tail at every corner, but that is their draw.
+The first tail's figure at fast_hot was measured before the redesign, 0.441 % after
+extraction and 0.309 % on its schematic (``--schematic``, the same 30 seeds). The 30
+samples read lower for the lean tail at every corner, but that is their draw.
 Extraction splits each device into fingers, and the number and order of the fingers
 decide which random values fall on M1. On the schematics at fast_hot, the same 400 seeds
 give 0.510 % for the lean tail and 0.479 % for the first. M1 is the same in both, and the

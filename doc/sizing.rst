@@ -157,3 +157,6 @@ to ``nproc``).
    * - 2026-12-21
      - ``signoff run signoff/folder.toml -j 6`` alone: six cells, the folder's dc (210 mismatch runs) and ac benches on its schematic, rout, step and rgc_op after extraction, 60 mismatch runs of rgc_op, 30 of tail_match at typical, six faults (commit e7501ff)
      - 234.3 s
+   * - 2026-12-21
+     - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone: install, unit tests, guard-ring check and the sign-off run (commit 015ae76)
+     - 241.9 s
