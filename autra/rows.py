@@ -134,6 +134,11 @@ class Row:
         return runs
 
 
+def abuts(left, right):
+    """Whether two units can share a strip: one model and one finger width."""
+    return left.model == right.model and round(left.w, 3) == round(right.w, 3)
+
+
 def orient(units, ends=(), breaks=()):
     """For each unit, whether to turn it (drain first) so that most neighbours share a strip.
 
@@ -146,8 +151,7 @@ def orient(units, ends=(), breaks=()):
     options = [(unit.flip,) if unit.flip is not None else (False, True) for unit in units]
 
     def shares(left, left_flip, right, right_flip):
-        return (left.model == right.model and round(left.w, 3) == round(right.w, 3)
-                and left.strip_nets(left_flip)[-1] == right.strip_nets(right_flip)[0])
+        return abuts(left, right) and left.strip_nets(left_flip)[-1] == right.strip_nets(right_flip)[0]
 
     def end_cost(unit, flip, side):
         net = unit.strip_nets(flip)[side]
@@ -209,8 +213,6 @@ class Block:
         """Queue a row and lay it out along x. `sd_nets` and `gate_nets` give the order of its
         tracks, nearest the gates first; by default they follow the order of the units. `ends`
         names the nets that the row should end on, where its dummies stand."""
-        if not units:
-            raise ParameterError("units", units, "a row needs at least one unit")
         devices = [unit for unit in units if not isinstance(unit, Space)]
         if not devices:
             raise ParameterError("units", units, "a row needs at least one unit")
@@ -257,8 +259,8 @@ class Block:
             pitch = finger.drain.center().x - finger.source.center().x
             height = finger.active.height()
             nets = unit.strip_nets(flip)
-            shared = (previous is not None and index not in breaks and previous[0].model == unit.model
-                      and round(previous[0].w, 3) == round(unit.w, 3) and strips[-1].net == nets[0])
+            shared = (previous is not None and index not in breaks and abuts(previous[0], unit)
+                      and strips[-1].net == nets[0])
             if not shared:
                 if strips:
                     x = strips[-1].x + previous[1] + self.gap + half + extra.get(index, 0.0)
@@ -421,9 +423,7 @@ class Block:
 
     def _reach(self, row, kind, net, x):
         """Note a connection at `x` to a track of `row`; a gate track shared with the row below is that row's."""
-        if kind == "gate" and row.shares_with is not None and net == row.gate_nets[-1]:
-            row = row.shares_with
-        self.reach.setdefault((id(row), kind, net), []).append(x)
+        self.reach.setdefault((id(_owner(row, kind, net)), kind, net), []).append(x)
 
     def _rect(self, layer, row, x1, u1, x2, u2):
         y1, y2 = row.y(u1), row.y(u2)
@@ -532,9 +532,7 @@ class Block:
         rightmost connection; call it after draw_rows."""
         spans = []
         for row, kind, _ in self.track_heights(net, rows):
-            if kind == "gate" and row.shares_with is not None and net == row.gate_nets[-1]:
-                row = row.shares_with
-            xs = self.reach.get((id(row), kind, net))
+            xs = self.reach.get((id(_owner(row, kind, net)), kind, net))
             if xs:
                 spans.append((min(xs), max(xs)))
         return spans
@@ -545,7 +543,7 @@ class Block:
             for kind, offsets in (("sd", row.sd_offsets), ("gate", row.gate_offsets)):
                 width = SD_TRACK if kind == "sd" else GATE_TRACK
                 for net, u in offsets.items():
-                    if kind == "gate" and row.shares_with is not None and net == row.gate_nets[-1]:
+                    if _owner(row, kind, net) is not row:
                         continue
                     y = row.y(u)
                     xs = self.reach.get((id(row), kind, net))
@@ -557,6 +555,13 @@ class Block:
                         low, high = low - short / 2, high + short / 2
                     draw.wire(self.kit, self.cell, "Metal2", (draw.snap(self.kit, low), y),
                               (draw.snap(self.kit, high), y), width)
+
+
+def _owner(row, kind, net):
+    """The row whose track it is: a gate track shared with the row below is that row's."""
+    if kind == "gate" and row.shares_with is not None and net == row.gate_nets[-1]:
+        return row.shares_with
+    return row
 
 
 def _order(name, given, nets):

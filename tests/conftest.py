@@ -32,10 +32,9 @@ def run_measure(*arguments, signoff_dir=None, cwd=ROOT):
                           capture_output=True, text=True)
 
 
-def run_ngspice(folder, deck):
-    """ngspice in batch on `deck` in `folder`, with the kit's .spiceinit beside it; a missing tool fails."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
+def kit_spiceinit(folder):
+    """The kit's .spiceinit beside a deck in `folder`; a missing ngspice, PDK_ROOT or file fails."""
+    if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the path")
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
@@ -43,7 +42,12 @@ def run_ngspice(folder, deck):
     if not spiceinit.is_file():
         pytest.fail(f"no {spiceinit}")
     shutil.copy(spiceinit, folder / ".spiceinit")
-    run = subprocess.run([ngspice, "-b", deck], cwd=folder, capture_output=True, text=True,
+
+
+def run_ngspice(folder, deck):
+    """ngspice in batch on `deck` in `folder`, with the kit's .spiceinit beside it."""
+    kit_spiceinit(folder)
+    run = subprocess.run([shutil.which("ngspice"), "-b", deck], cwd=folder, capture_output=True, text=True,
                          env={**os.environ, "PDK": "ihp-sg13g2"})
     assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
     return run.stdout

@@ -1,15 +1,13 @@
 import math
-import os
 import re
 import shutil
-from pathlib import Path
 
 import pytest
 
 from autra import loop, measure
 from autra.rgc_source import DEVICES
 
-from conftest import CASES, ROOT, run_ngspice
+from conftest import CASES, ROOT, kit_spiceinit, run_ngspice
 
 SCHEMATIC = ROOT / "cells" / "rgc_source.spice"
 
@@ -95,10 +93,7 @@ TYPICAL = ".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.temp 27\n.p
 
 
 def run_bench(folder, monkeypatch):
-    if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
-        pytest.fail("ngspice or PDK_ROOT is missing")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    kit_spiceinit(folder)
     (folder / "header.spice").write_text(TYPICAL)
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     output = loop.run(ROOT / "benches" / "rgc_op.sp", folder, SCHEMATIC, folder / "header.spice")
