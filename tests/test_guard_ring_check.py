@@ -44,6 +44,26 @@ def test_outside_names_only_the_stray_device(kit, tmp_path):
     assert len(fails) == 1
 
 
+def test_boosters_pass(kit, tmp_path):
+    passed, lines = _run(kit, tmp_path, "boosters")
+    assert passed, lines
+    assert any("ring VDD (n+)" in line and "holds 2 devices" in line for line in lines), lines
+    assert any("ring VSS (p+)" in line and "holds 2 devices" in line for line in lines), lines
+    assert lines[-1].endswith("PASS, 4 devices, 2 closed rings")
+
+
+@pytest.mark.parametrize("name", ["booster_without_ring", "booster_in_resistor_ring"])
+def test_booster_outside_n_ring_fails(kit, tmp_path, name):
+    passed, lines = _run(kit, tmp_path, name)
+    assert not passed
+    fails = [line for line in lines if "FAIL" in line and "devices" not in line]
+    assert len(fails) == 2, lines
+    assert all("FAIL pmos at" in line and "outside any closed n+ ring" in line for line in fails), lines
+    assert len({line.split(" at ")[1] for line in fails}) == 2
+    assert any("ring VSS (p+)" in line and "holds 2 devices" in line for line in lines), lines
+    assert lines[-1].endswith("FAIL, 4 devices, 1 closed rings")
+
+
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(guard_rings.Unreadable, match="no such file"):
         guard_rings.check(tmp_path / "absent.gds")

@@ -4,13 +4,17 @@ import klayout.db as db
 
 from autra import draw
 from autra.device import Finger
-from autra.guard_ring import add_ring
+from autra.guard_ring import add_ring, implant_margin, minimum_width
+from autra.resistor_string import Segment, segment_gap
 
 SPACE = 1.0
+BOOSTER = (4.0, 0.13)
+SHIFT = (0.5, 2.0)
+RING_GAP = 2.0
 
 
-def _device(kit, cell, model="sg13_lv_nmos", x=0.0):
-    finger = Finger(kit, cell.layout(), model, 2.0, 0.5)
+def _device(kit, cell, model="sg13_lv_nmos", x=0.0, w=2.0, l=0.5):
+    finger = Finger(kit, cell.layout(), model, w, l)
     cell.insert(db.DCellInstArray(finger.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
     return finger.active.moved(x, 0)
 
@@ -85,7 +89,65 @@ def pmos_in_n_ring(kit, layout):
     return cell
 
 
-CASES = {name: globals()[name] for name in ("clean", "gap", "metal_gap", "no_label", "outside", "pmos_in_p_ring", "pmos_in_n_ring")}
+def _boosters(kit, cell):
+    """Both boosters side by side, each in the NWell of its PCell; returns their diffusion's box."""
+    first = _device(kit, cell, "sg13_lv_pmos", 0.0, *BOOSTER)
+    second = _device(kit, cell, "sg13_lv_pmos", first.width() + SPACE, *BOOSTER)
+    return first + second
+
+
+def _shift_resistors(kit, cell, left):
+    """Both shift resistors from x = `left` on; returns their box."""
+    segment = Segment(kit, cell.layout(), *SHIFT)
+    pitch = segment.body.width() + segment_gap(kit)
+    x = left - segment.cell.dbbox().left
+    for index in range(2):
+        cell.insert(db.DCellInstArray(segment.cell.cell_index(), db.DTrans(db.DVector(x + index * pitch, 0))))
+    return segment.cell.dbbox().moved(x, 0) + segment.cell.dbbox().moved(x + pitch, 0)
+
+
+def _readout(kit, layout, name, booster_ring):
+    cell = layout.create_cell(name)
+    boosters = _boosters(kit, cell)
+
+    # the resistors stand where they would beside a drawn booster ring
+    width = minimum_width(kit)
+    left = boosters.right + SPACE + width + implant_margin(kit, "n") + RING_GAP + width + SPACE
+    resistors = _shift_resistors(kit, cell, left)
+
+    if booster_ring:
+        add_ring(kit, cell, boosters.enlarged(SPACE, SPACE), "VDD", kind="n")
+    add_ring(kit, cell, resistors.enlarged(SPACE, SPACE), "VSS")
+    return cell
+
+
+def boosters(kit, layout):
+    """The regulated readout's two boosters in one n+ ring on VDD, the two shift resistors in
+    their own p+ ring on VSS.
+
+    Each booster is drawn as one sg13_lv_pmos finger of 4 um by 0.13 um, a sixth of its 24 um,
+    because the check counts every gate finger as a device and the faulty cases should name
+    each booster once. The shift resistors are rppd of 0.5 um by 2 um.
+    """
+    return _readout(kit, layout, "boosters", booster_ring=True)
+
+
+def booster_without_ring(kit, layout):
+    """The boosters' n+ ring left out, the resistors' ring still drawn."""
+    return _readout(kit, layout, "booster_without_ring", booster_ring=False)
+
+
+def booster_in_resistor_ring(kit, layout):
+    """The boosters inside the resistors' p+ ring, with no n+ ring of their own."""
+    cell = layout.create_cell("booster_in_resistor_ring")
+    boosters = _boosters(kit, cell)
+    resistors = _shift_resistors(kit, cell, boosters.right + SPACE + RING_GAP)
+    add_ring(kit, cell, (boosters + resistors).enlarged(SPACE, SPACE), "VSS")
+    return cell
+
+
+CASES = {name: globals()[name] for name in ("clean", "gap", "metal_gap", "no_label", "outside", "pmos_in_p_ring", "pmos_in_n_ring",
+                                            "boosters", "booster_without_ring", "booster_in_resistor_ring")}
 
 
 def write(kit, name, path):
