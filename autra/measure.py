@@ -4,6 +4,8 @@
     python3 -m autra.measure step [FOLDER]     rgc_overshoot_pct
     python3 -m autra.measure dc [FOLDER]       crossings, crossing and position errors, swing, supply current, tail headroom
     python3 -m autra.measure ac [FOLDER]       bandwidth_mhz, the lowest over the crossings
+    python3 -m autra.measure settle [FOLDER]   settle_ns and step_overshoot_pct, the largest over the crossings
+    python3 -m autra.measure powerup [FOLDER]  powerup_error_mv and powerup_settle_us
 
 FOLDER defaults to $SIGNOFF_DIR. Any missing, empty or unreadable data exits with status 1.
 """
@@ -27,7 +29,8 @@ def read_wrdata(path):
     """Blocks of a file that ngspice's wrdata wrote with wr_vecnames, each (names, rows).
 
     With appendwrite every analysis adds a header line and its rows; a complex vector takes
-    two columns under one name (real, imaginary).
+    two columns under one name (real, imaginary). A line that begins with # is a note, which
+    ngspice never writes but the generated test cases do.
     """
     path = Path(path)
     if not path.is_file():
@@ -35,7 +38,7 @@ def read_wrdata(path):
     blocks = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("#"):
             continue
         try:
             values = [float(word) for word in words]
@@ -360,6 +363,104 @@ def phase_margin(frequencies, gains):
     return {"phase_margin_deg": margin, "unity_mhz": unity / 1e6, "loop_gain_db": 20 * math.log10(abs(first))}
 
 
+def _increasing(times, what):
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{what}: the time does not increase")
+
+
+def _leaves_band(times, values, centre, width):
+    """The last time at which `values` lies more than `width` from `centre`, interpolated to the edge of the band,
+    or None if it never does."""
+    outside = [index for index, value in enumerate(values) if abs(value - centre) > width]
+    if not outside:
+        return None
+    last = outside[-1]
+    if last == len(values) - 1:
+        return times[last]
+    edge = centre + math.copysign(width, values[last] - centre)
+    share = (edge - values[last]) / (values[last + 1] - values[last])
+    return times[last] + share * (times[last + 1] - times[last])
+
+
+SETTLE_EDGE = 5e-9
+SETTLE_RECORD = 2e-6
+SETTLE_BAND = 0.01
+# the 10 mV input step gives 12 to 23 mV at the outputs of the first sizing, so under 1 mV the step was lost
+STEP_FLOOR = 1e-3
+
+
+def settling(blocks, runs=2, edge=SETTLE_EDGE, record=SETTLE_RECORD, band=SETTLE_BAND, floor=STEP_FLOOR, output="vd"):
+    """Settling time and overshoot of `output` after a step of the input at `edge`, the largest over the runs.
+
+    The step of a run is its last value minus its value at the edge. The settling time runs from the edge to the
+    last time that the output lies more than `band` of the step from its last value, interpolated to the edge of
+    the band. The overshoot is the furthest that the output passes its last value in the direction of the step,
+    in percent of the step, so a falling step is judged like a rising one. Every run must reach `record` after the
+    edge and step by at least `floor`.
+    """
+    if len(blocks) != runs:
+        raise MeasureError(f"{len(blocks)} step runs, expected {runs}")
+    settle_times, overshoots = [], []
+    for number, (names, rows) in enumerate(blocks, 1):
+        time_column = _column(names, "time")
+        if names.count(output) != 1:
+            raise MeasureError(f"step run {number} has no real {output} among {' '.join(names)}")
+        output_column = names.index(output)
+        if len(rows) < 3:
+            raise MeasureError(f"step run {number} has {len(rows)} samples; at least 3 are needed")
+        times = [row[time_column] for row in rows]
+        values = [row[output_column] for row in rows]
+        _increasing(times, f"step run {number}")
+        if not times[0] <= edge < times[-1]:
+            raise MeasureError(f"step run {number} runs from {times[0]:g} to {times[-1]:g} s, not across the edge at {edge:g} s")
+        end = edge + record
+        if times[-1] < end * (1 - 1e-9):
+            raise MeasureError(f"step run {number} ends at {times[-1]:g} s, before {end:g} s")
+
+        initial = _value_at(times, values, edge)
+        final = values[-1]
+        step = final - initial
+        if abs(step) < floor:
+            raise MeasureError(f"step run {number}: the output steps by {step * 1e3:.3g} mV, less than {floor * 1e3:g} mV")
+        settled = _leaves_band(times, values, final, band * abs(step))
+        settle_times.append(settled - edge)
+        after = [value for time, value in zip(times, values) if time >= edge]
+        overshoots.append(max(0.0, max((value - final) / step for value in after)))
+    return {"settle_ns": max(settle_times) * 1e9, "step_overshoot_pct": 100 * max(overshoots)}
+
+
+POWERUP_START = 5e-6
+POWERUP_LEVEL = 5e-3
+POWERUP_NODES = ("v(xdut.fp)", "v(xdut.fn)", "v(xdut.rs)")
+
+
+def powerup(names, rows, start=POWERUP_START, level=POWERUP_LEVEL, nodes=POWERUP_NODES):
+    """How far the mean of the folding nodes lies from the replica node after a power-up from 0 V.
+
+    The error is (FP + FN)/2 - RS. powerup_error_mv is its largest magnitude from `start` to the end of the run,
+    the value at `start` interpolated, and powerup_settle_us the last time at which the magnitude exceeds `level`,
+    interpolated to that level, or 0 if it never does.
+    """
+    time_column = _column(names, "time")
+    positive, negative, replica = (_column(names, node) for node in nodes)
+    if len(rows) < 3:
+        raise MeasureError(f"{len(rows)} samples in the power-up run; at least 3 are needed")
+    times = [row[time_column] for row in rows]
+    _increasing(times, "power-up run")
+    if times[0] > start:
+        raise MeasureError(f"the power-up run starts at {times[0]:g} s, after {start:g} s")
+    if times[-1] <= start:
+        raise MeasureError(f"the power-up run ends at {times[-1]:g} s, before the window from {start:g} s")
+    errors = [(row[positive] + row[negative]) / 2 - row[replica] for row in rows]
+
+    window = [_value_at(times, errors, start)] + [error for time, error in zip(times, errors) if time > start]
+    settled = _leaves_band(times, errors, 0.0, level)
+    return {
+        "powerup_error_mv": max(abs(error) for error in window) * 1e3,
+        "powerup_settle_us": 0.0 if settled is None else settled * 1e6,
+    }
+
+
 RGC_OP_PRINTED = ("tail_ua", "amplifier_ua", "cascode1_ua", "cascode2_ua", "x_v", "g2_v", "low_cascode1_ua",
                   "low_cascode2_ua", "m1_margin_mv", "m2_margin_mv", "mp1_margin_mv", "mp2_margin_mv", "mn1_margin_mv",
                   "mnc1_margin_mv", "low_x_v", "low_g2_v", "startup_error_pct")
@@ -420,19 +521,48 @@ def _dc_command(folder):
     return fold(*blocks[0])
 
 
-def _ac_command(folder):
+def _crossing_count(folder):
     crossings = read_wrdata(folder / "crossings.dat")
     if len(crossings) != 1:
         raise MeasureError(f"crossings.dat holds {len(crossings)} lists, expected 1")
     names, rows = crossings[0]
     _column(names, "vin")
+    return len(rows)
+
+
+def _ac_command(folder):
+    count = _crossing_count(folder)
     blocks = read_wrdata(folder / "ac.dat")
-    if len(blocks) != len(rows):
-        raise MeasureError(f"{len(rows)} crossings but {len(blocks)} ac runs")
+    if len(blocks) != count:
+        raise MeasureError(f"{count} crossings but {len(blocks)} ac runs")
     return bandwidth(blocks)
 
 
-COMMANDS = {"rout": _rout_command, "step": _step_command, "dc": _dc_command, "ac": _ac_command}
+def _settle_command(folder):
+    count = _crossing_count(folder)
+    path = folder / "settle.dat"
+    blocks = read_wrdata(path)
+    if len(blocks) != count:
+        raise MeasureError(f"{count} crossings but {len(blocks)} step runs in {path}")
+    try:
+        return settling(blocks)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def _powerup_command(folder):
+    path = folder / "powerup.dat"
+    blocks = read_wrdata(path)
+    if len(blocks) != 1:
+        raise MeasureError(f"{path} holds {len(blocks)} runs, expected 1")
+    try:
+        return powerup(*blocks[0])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+COMMANDS = {"rout": _rout_command, "step": _step_command, "dc": _dc_command, "ac": _ac_command,
+            "settle": _settle_command, "powerup": _powerup_command}
 
 
 def main(argv=None):
