@@ -160,3 +160,9 @@ to ``nproc``).
    * - 2026-12-21
      - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone: install, unit tests, guard-ring check and the sign-off run (commit 015ae76)
      - 241.9 s
+   * - 2026-12-21
+     - ``signoff sim signoff/folder.toml settle --schematic -j 3``: two steps of VIN at each of 7 corners
+     - 55.3 s
+   * - 2026-12-21
+     - ``signoff sim signoff/folder.toml powerup --schematic -j 3``: a power-up of 20 us at each of 7 corners
+     - 35.2 s
