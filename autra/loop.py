@@ -110,15 +110,19 @@ def _device_of(model, gate, drain, source):
     return None
 
 
-def run(deck, folder, netlist, header):
-    """Write the copy and the deck into `folder`, run ngspice there, and return its output."""
+def run(deck, folder, netlist, header, copy=None, data=("loop.dat",)):
+    """Write the copy and the deck into `folder`, run ngspice there, and return its output.
+
+    `copy` makes the cut copy from the netlist's text (cut_copy unless given), and the files named in `data`
+    are removed first, so a run that fails early cannot leave an older run's data behind.
+    """
     folder = Path(folder)
     text = Path(netlist).read_text()
-    (folder / "loop_cells.spice").write_text(text + "\n" + cut_copy(text))
+    (folder / "loop_cells.spice").write_text(text + "\n" + (copy or cut_copy)(text))
     body = Path(deck).read_text().splitlines()
     title, body = body[0], body[1:]
     (folder / "loop.sp").write_text("\n".join([title, f".include {Path(header).resolve()}", ".include loop_cells.spice", *body]) + "\n")
-    for stale in ("loop.dat",):
+    for stale in data:
         (folder / stale).unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr

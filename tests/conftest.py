@@ -33,7 +33,7 @@ def run_measure(*arguments, signoff_dir=None, cwd=ROOT):
 
 
 def kit_spiceinit(folder):
-    """The kit's .spiceinit beside a deck in `folder`; a missing ngspice, PDK_ROOT or file fails."""
+    """The kit's .spiceinit beside a deck in `folder`, held to one thread; a missing ngspice, PDK_ROOT or file fails."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the path")
     if not os.environ.get("PDK_ROOT"):
@@ -41,7 +41,7 @@ def kit_spiceinit(folder):
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         pytest.fail(f"no {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
 
 
 def run_ngspice(folder, deck):

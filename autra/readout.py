@@ -1,0 +1,169 @@
+"""Runs a bench on a copy of the folder whose readout loops are cut: python3 -m autra.readout DECK
+
+The copy, folder_readout, is made from the netlist under test ($SIGNOFF_NETLIST). The gates of both
+boosters move from the shift nodes SP and SN to SPB and SNB, and the gate of the servo's source MSV moves
+from SERVO to SERVOB, so the deck can close each cut with a probe source. The six nets are ports of the
+copy. The first finger of each device named in DEVICES is renamed after it (XMBOP, XMSSP ...).
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import loop, measure
+
+CELL = "folder"
+COPY = "folder_readout"
+
+# device: (model, gate, the other two terminals)
+DEVICES = {
+    "MBOP": ("sg13_lv_pmos", "SP", {"GP", "VDD"}),
+    "MBON": ("sg13_lv_pmos", "SN", {"GN", "VDD"}),
+    "MSSP": ("sg13_lv_nmos", "SHIFT", {"SP", "VSS"}),
+    "MSSN": ("sg13_lv_nmos", "SHIFT", {"SN", "VSS"}),
+    "MSV": ("sg13_lv_pmos", "SERVO", {"SHIFT", "VDD"}),
+}
+CUTS = {"MBOP": "SPB", "MBON": "SNB", "MSV": "SERVOB"}
+EXTRA_PORTS = ["SP", "SPB", "SN", "SNB", "SERVO", "SERVOB"]
+DATA = ("readout.dat", "offset.dat")
+
+
+class ReadoutError(ValueError):
+    pass
+
+
+def _device_of(model, gate, drain, source):
+    sides = {drain.lower(), source.lower()}
+    for name, (kind, device_gate, others) in DEVICES.items():
+        if kind == model and gate.lower() == device_gate.lower() and sides == {other.lower() for other in others}:
+            return name
+    return None
+
+
+def cut_copy(text):
+    """The subcircuit folder_readout, cut and renamed as the module says, as netlist text."""
+    try:
+        ports, body = loop.subcircuit(text, CELL)
+    except loop.LoopError as error:
+        raise ReadoutError(str(error)) from None
+    if {port.lower() for port in ports} & {port.lower() for port in EXTRA_PORTS}:
+        raise ReadoutError(f"{CELL} already has a port among {' '.join(EXTRA_PORTS)}")
+    found = {name: 0 for name in DEVICES}
+    lines = []
+    for line in body:
+        words = line.split()
+        terminals = loop._mos(words)
+        name = terminals and _device_of(terminals[4], terminals[1], terminals[0], terminals[2])
+        if not name:
+            lines.append(line)
+            continue
+        drain, gate, source, bulk, _ = terminals
+        found[name] += 1
+        if name in CUTS:
+            gate = CUTS[name]
+        label = f"X{name}" if found[name] == 1 else f"X{name}_{found[name]}"
+        lines.append(" ".join([label, drain, gate, source, bulk, *words[5:]]))
+    missing = [name for name, count in found.items() if not count]
+    if missing:
+        raise ReadoutError(f"no instance of {', '.join(missing)} found in {CELL} by its terminals")
+    return "\n".join([f".subckt {COPY} {' '.join(ports + EXTRA_PORTS)}", *lines, f".ends {COPY}"]) + "\n"
+
+
+# runs of readout.dat at each crossing, each a voltage run and then a current run
+LOOPS = ("booster_common", "booster_differential", "servo")
+PROBES = {
+    "booster_common": ("v(sp)", "v(spb)", "i(vlp)"),
+    "booster_differential": ("v(sp)", "v(spb)", "i(vlp)"),
+    "servo": ("v(servo)", "v(servob)", "i(vls)"),
+}
+
+
+def _crossing(names, rows, at):
+    """(VIN at the crossing nearest `at`, FP - FN there) of one dc sweep."""
+    sweep = measure._column(names, "v-sweep")
+    positive, negative = measure._column(names, "v(outp)"), measure._column(names, "v(outn)")
+    high, low = measure._column(names, "v(xdut.fp)"), measure._column(names, "v(xdut.fn)")
+    inputs = [row[sweep] for row in rows]
+    crossings = measure.zero_crossings(inputs, [row[positive] - row[negative] for row in rows])
+    if not crossings:
+        raise ReadoutError("a dc sweep of the offset runs has no crossing")
+    place = min(crossings, key=lambda crossing: abs(crossing - at))
+    offset = measure._value_at(inputs, [row[high] - row[low] for row in rows], place)
+    return place, offset
+
+
+def loops(folder):
+    """{loop: [phase margin, unity gain and DC gain at each crossing]} from readout.dat."""
+    blocks = measure.read_wrdata(Path(folder) / "readout.dat")
+    if len(blocks) != 2 * 2 * len(LOOPS):
+        raise ReadoutError(f"readout.dat holds {len(blocks)} runs, expected {2 * 2 * len(LOOPS)}")
+    results = {name: [] for name in LOOPS}
+    for crossing in range(2):
+        for number, name in enumerate(LOOPS):
+            first = 2 * (len(LOOPS) * crossing + number)
+            gains = measure.loop_gain(blocks[first], blocks[first + 1], *PROBES[name])
+            results[name].append(measure.phase_margin(*gains))
+    return results
+
+
+def figures(output, folder):
+    """Figures of the readout bench from its printed shift currents and its data files."""
+    folder = Path(folder)
+    shifts = []
+    for name in ("shift_p_ua", "shift_n_ua"):
+        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.MULTILINE | re.IGNORECASE)
+        if len(values) != 2 or not all(measure._is_number(value) and math.isfinite(float(value)) for value in values):
+            raise ReadoutError(f"ngspice printed {name} {len(values)} times, expected a number at each of 2 crossings")
+        shifts += [float(value) for value in values]
+
+    results = loops(folder)
+    sweeps = measure.read_wrdata(folder / "offset.dat")
+    if len(sweeps) != 2:
+        raise ReadoutError(f"offset.dat holds {len(sweeps)} sweeps, expected 2")
+    taps = {}
+    for tap, at in (("t1", 0.735), ("t3", 1.005)):
+        (place, offset), (moved, moved_offset) = (_crossing(*sweep, at) for sweep in sweeps)
+        if abs(moved_offset - offset) < 1e-5:
+            raise ReadoutError(f"the offset step moved FP - FN by {1e3 * (moved_offset - offset):.3g} mV at the crossing of {tap}")
+        taps[f"crossing_per_offset_{tap}"] = (moved - place) / (moved_offset - offset)
+
+    booster = results["booster_common"] + results["booster_differential"]
+    worst_booster = min(booster, key=lambda result: result["phase_margin_deg"])
+    worst_servo = min(results["servo"], key=lambda result: result["phase_margin_deg"])
+    return {
+        "booster_phase_margin_deg": worst_booster["phase_margin_deg"],
+        "booster_unity_mhz": worst_booster["unity_mhz"],
+        "booster_gain_db": min(result["loop_gain_db"] for result in booster),
+        "servo_phase_margin_deg": worst_servo["phase_margin_deg"],
+        "servo_unity_khz": worst_servo["unity_mhz"] * 1e3,
+        "servo_gain_db": min(result["loop_gain_db"] for result in results["servo"]),
+        "shift_ua": min(shifts),
+        **taps,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m autra.readout DECK", file=sys.stderr)
+        return 2
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER") if not os.environ.get(name)]
+    if missing:
+        print(f"readout: {' '.join(missing)} not set", file=sys.stderr)
+        return 1
+    folder = os.environ["SIGNOFF_DIR"]
+    try:
+        output = loop.run(argv[0], folder, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"],
+                          copy=cut_copy, data=DATA)
+        found = figures(output, folder)
+    except (ReadoutError, loop.LoopError, measure.MeasureError, OSError) as error:
+        print(f"readout: {error}", file=sys.stderr)
+        return 1
+    measure.print_figures(found)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
