@@ -24,6 +24,10 @@ DEVICES = {
     "MSSP": ("sg13_lv_nmos", "SHIFT", {"SP", "VSS"}),
     "MSSN": ("sg13_lv_nmos", "SHIFT", {"SN", "VSS"}),
     "MSV": ("sg13_lv_pmos", "SERVO", {"SHIFT", "VDD"}),
+    "MBSP": ("sg13_lv_nmos", "IBIAS", {"GP", "VSS"}),
+    "MBSN": ("sg13_lv_nmos", "IBIAS", {"GN", "VSS"}),
+    "MST": ("sg13_lv_nmos", "IBIAS", {"ST", "VSS"}),
+    "MSD": ("sg13_lv_nmos", "SHIFT", {"SHIFT", "VSS"}),
 }
 CUTS = {"MBOP": "SPB", "MBON": "SNB", "MSV": "SERVOB"}
 EXTRA_PORTS = ["SP", "SPB", "SN", "SNB", "SERVO", "SERVOB"]
@@ -111,12 +115,12 @@ def loops(folder):
 def figures(output, folder):
     """Figures of the readout bench from its printed shift currents and its data files."""
     folder = Path(folder)
-    shifts = []
-    for name in ("shift_p_ua", "shift_n_ua"):
+    printed = {}
+    for name in ("shift_p_ua", "shift_n_ua", "readout_ua"):
         values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.MULTILINE | re.IGNORECASE)
         if len(values) != 2 or not all(measure._is_number(value) and math.isfinite(float(value)) for value in values):
             raise ReadoutError(f"ngspice printed {name} {len(values)} times, expected a number at each of 2 crossings")
-        shifts += [float(value) for value in values]
+        printed[name] = [float(value) for value in values]
 
     results = loops(folder)
     sweeps = measure.read_wrdata(folder / "offset.dat")
@@ -139,7 +143,8 @@ def figures(output, folder):
         "servo_phase_margin_deg": worst_servo["phase_margin_deg"],
         "servo_unity_khz": worst_servo["unity_mhz"] * 1e3,
         "servo_gain_db": min(result["loop_gain_db"] for result in results["servo"]),
-        "shift_ua": min(shifts),
+        "shift_ua": min(printed["shift_p_ua"] + printed["shift_n_ua"]),
+        "readout_ua": max(printed["readout_ua"]),
         **taps,
     }
 

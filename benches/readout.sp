@@ -35,7 +35,8 @@ dc VIN 0.6 1.14 0.5m
 wrdata offset.dat v(outp) v(outn) v(xdut.fp) v(xdut.fn)
 alter VLP dc = 0
 
-* at each crossing: the shift currents, then the common-mode and the differential booster loop and the servo loop,
+* at each crossing: the shift currents and the current of the whole regulation, which all flows through its
+* NMOS sinks, then the common-mode and the differential booster loop and the servo loop,
 * each by a voltage and a current injection. The booster loops start at 10 MHz, a decade above the servo's unity
 * gain, because below it the servo holds the common mode of FP and FN and the booster loop alone is not seen.
 foreach crossing $first $second
@@ -43,7 +44,10 @@ foreach crossing $first $second
   op
   let shift_p_ua = 1e6 * @n.xdut.xmssp.nsg13_lv_nmos[ids]
   let shift_n_ua = 1e6 * @n.xdut.xmssn.nsg13_lv_nmos[ids]
-  print shift_p_ua shift_n_ua
+  let readout_ua = 1e6 * (@n.xdut.xmbsp.nsg13_lv_nmos[ids] + @n.xdut.xmbsn.nsg13_lv_nmos[ids]
+  + + @n.xdut.xmssp.nsg13_lv_nmos[ids] + @n.xdut.xmssn.nsg13_lv_nmos[ids] + @n.xdut.xmst.nsg13_lv_nmos[ids]
+  + + @n.xdut.xmsd.nsg13_lv_nmos[ids])
+  print shift_p_ua shift_n_ua readout_ua
 
   alter @vlp[acmag] = 1
   alter @vln[acmag] = 1
