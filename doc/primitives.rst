@@ -394,3 +394,12 @@ closed loop too, with contacts between them, and whose connected Metal1 carries 
 of one net. NMOS and rppd need a p+ ring, and PMOS in NWell an n+ ring. ``make test``
 runs it on every built layout. It exits 1 when a layout fails and 2 when a layout
 cannot be read.
+
+The check applies to every device, so the matched groups of the folder's readout
+regulation need no list of their own: the two boosters, their sinks, the shift resistors
+and shift sinks, the averaging devices, the damping resistors and the servo's input pair
+must each stand in a ring of the right kind. Three unit cases in
+``tests/cases/ring_cases.py`` draw the two boosters in an n+ ring beside the shift
+resistors in a p+ ring, which passes, and the same layout with the boosters' ring left
+out or with the boosters inside the resistors' p+ ring, which fails with one line for each
+booster (design review DR24). The folder, which holds these groups, has no layout yet.

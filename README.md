@@ -13,7 +13,7 @@ Autra is a library of analog layout primitives for the IHP SG13G2 1.2 V devices.
 
 Both MOS primitives are laid out by the row code in `autra/rows.py`, which turns the fingers of each row so that neighbours share their source and drain strips.
 
-The benches in `benches/` are plain ngspice decks that `signoff` runs over the corners of the specification. Figures that one `.meas` line cannot give are computed by `autra/measure.py` from the data a deck writes. The rgc_op deck runs on a copy of rgc_source whose loop is cut at the gate of M2, which `python3 -m autra.loop` makes from the netlist under test, schematic or extracted. The documents in `doc/` describe the primitives, the design review and the run times.
+The benches in `benches/` are plain ngspice decks that `signoff` runs over the corners of the specification. Figures that one `.meas` line cannot give are computed by `autra/measure.py` from the data a deck writes. The rgc_op deck runs on a copy of rgc_source whose loop is cut at the gate of M2, which `python3 -m autra.loop` makes from the netlist under test, schematic or extracted. In the same way, the readout deck runs on a copy of the folder whose booster and servo loops are cut, made by `python3 -m autra.readout`. `python3 -m autra.unregulated OUT` writes the folder without its readout regulation at the same sizes, which `signoff sim` takes with `-D folder_schematic=OUT`. The documents in `doc/` describe the primitives, the design review and the run times.
 
 Device sizes live only in the hand-written schematics in `cells/`. The layout generator of a signed-off cell reads its sizes from `cells/CELL.spice`:
 
