@@ -1,9 +1,9 @@
 """Runs a bench on a copy of the folder whose readout loops are cut: python3 -m autra.readout DECK
 
 The copy, folder_readout, is made from the netlist under test ($SIGNOFF_NETLIST). The gates of both
-boosters move from the shift nodes SP and SN to SPB and SNB, and the gate of the servo's source MSV moves
-from SERVO to SERVOB, so the deck can close each cut with a probe source. The six nets are ports of the
-copy. The first finger of each device named in DEVICES is renamed after it (XMBOP, XMSSP ...).
+boosters move from the shift nodes SP and SN to SPB and SNB, the gate of the servo's source MSV moves
+from SERVO to SERVOB, and the gate of the servo's input MSB moves from RS to RSB, so the deck can close
+each cut with a probe or offset source. The eight nets are ports of the copy. The first finger of each device named in DEVICES is renamed after it (XMBOP, XMSSP ...).
 """
 
 import math
@@ -24,13 +24,14 @@ DEVICES = {
     "MSSP": ("sg13_lv_nmos", "SHIFT", {"SP", "VSS"}),
     "MSSN": ("sg13_lv_nmos", "SHIFT", {"SN", "VSS"}),
     "MSV": ("sg13_lv_pmos", "SERVO", {"SHIFT", "VDD"}),
+    "MSB": ("sg13_lv_nmos", "RS", {"SERVO", "ST"}),
     "MBSP": ("sg13_lv_nmos", "IBIAS", {"GP", "VSS"}),
     "MBSN": ("sg13_lv_nmos", "IBIAS", {"GN", "VSS"}),
     "MST": ("sg13_lv_nmos", "IBIAS", {"ST", "VSS"}),
     "MSD": ("sg13_lv_nmos", "SHIFT", {"SHIFT", "VSS"}),
 }
-CUTS = {"MBOP": "SPB", "MBON": "SNB", "MSV": "SERVOB"}
-EXTRA_PORTS = ["SP", "SPB", "SN", "SNB", "SERVO", "SERVOB"]
+CUTS = {"MBOP": "SPB", "MBON": "SNB", "MSV": "SERVOB", "MSB": "RSB"}
+EXTRA_PORTS = ["SP", "SPB", "SN", "SNB", "SERVO", "SERVOB", "RS", "RSB"]
 DATA = ("readout.dat", "offset.dat")
 
 
@@ -85,7 +86,7 @@ PROBES = {
 
 
 def _crossing(names, rows, at):
-    """(VIN at the crossing nearest `at`, FP - FN there) of one dc sweep."""
+    """(VIN at the crossing nearest `at`, FP - FN there, (FP + FN)/2 there) of one dc sweep."""
     sweep = measure._column(names, "v-sweep")
     positive, negative = measure._column(names, "v(outp)"), measure._column(names, "v(outn)")
     high, low = measure._column(names, "v(xdut.fp)"), measure._column(names, "v(xdut.fn)")
@@ -95,7 +96,8 @@ def _crossing(names, rows, at):
         raise ReadoutError("a dc sweep of the offset runs has no crossing")
     place = min(crossings, key=lambda crossing: abs(crossing - at))
     offset = measure._value_at(inputs, [row[high] - row[low] for row in rows], place)
-    return place, offset
+    level = measure._value_at(inputs, [(row[high] + row[low]) / 2 for row in rows], place)
+    return place, offset, level
 
 
 def loops(folder):
@@ -123,15 +125,19 @@ def figures(output, folder):
         printed[name] = [float(value) for value in values]
 
     results = loops(folder)
+    # the sweeps as they stand, with 1 mV at the FP side's booster gate, and with 1 mV at the servo's input
     sweeps = measure.read_wrdata(folder / "offset.dat")
-    if len(sweeps) != 2:
-        raise ReadoutError(f"offset.dat holds {len(sweeps)} sweeps, expected 2")
+    if len(sweeps) != 3:
+        raise ReadoutError(f"offset.dat holds {len(sweeps)} sweeps, expected 3")
     taps = {}
     for tap, at in (("t1", 0.735), ("t3", 1.005)):
-        (place, offset), (moved, moved_offset) = (_crossing(*sweep, at) for sweep in sweeps)
+        (place, offset, level), (moved, moved_offset, _), (shifted, _, shifted_level) = (_crossing(*sweep, at) for sweep in sweeps)
         if abs(moved_offset - offset) < 1e-5:
             raise ReadoutError(f"the offset step moved FP - FN by {1e3 * (moved_offset - offset):.3g} mV at the crossing of {tap}")
+        if abs(shifted_level - level) < 1e-5:
+            raise ReadoutError(f"the servo's offset moved the folding nodes by {1e3 * (shifted_level - level):.3g} mV at the crossing of {tap}")
         taps[f"crossing_per_offset_{tap}"] = (moved - place) / (moved_offset - offset)
+        taps[f"crossing_per_level_{tap}"] = (shifted - place) / (shifted_level - level)
 
     booster = results["booster_common"] + results["booster_differential"]
     worst_booster = min(booster, key=lambda result: result["phase_margin_deg"])

@@ -15,14 +15,17 @@ ILP 0 SPB dc 0 ac 0
 ILN 0 SNB dc 0 ac 0
 VLS SERVO SERVOB dc 0 ac 0
 ILS 0 SERVOB dc 0 ac 0
-XDUT VDD VSS VIN VREFP VREFN IBIAS OUTP OUTN T1 T2 T3 SP SPB SN SNB SERVO SERVOB folder_readout
+* an offset source in series with the servo's input on RS
+VOS RSB RS dc 0
+XDUT VDD VSS VIN VREFP VREFN IBIAS OUTP OUTN T1 T2 T3 SP SPB SN SNB SERVO SERVOB RS RSB folder_readout
 
 .control
 set wr_vecnames
 set wr_singlescale
 set appendwrite
 
-* the crossings, and again with the FP side's booster gate 1 mV below its shift node
+* the crossings, again with the FP side's booster gate 1 mV below its shift node, and again with 1 mV at the
+* servo's input
 dc VIN 0.6 1.14 0.5m
 wrdata offset.dat v(outp) v(outn) v(xdut.fp) v(xdut.fn)
 let vd = v(outp) - v(outn)
@@ -34,6 +37,10 @@ alter VLP dc = 1m
 dc VIN 0.6 1.14 0.5m
 wrdata offset.dat v(outp) v(outn) v(xdut.fp) v(xdut.fn)
 alter VLP dc = 0
+alter VOS dc = 1m
+dc VIN 0.6 1.14 0.5m
+wrdata offset.dat v(outp) v(outn) v(xdut.fp) v(xdut.fn)
+alter VOS dc = 0
 
 * at each crossing: the shift currents and the current of the whole regulation, which all flows through its
 * NMOS sinks, then the common-mode and the differential booster loop and the servo loop,

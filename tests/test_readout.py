@@ -25,14 +25,16 @@ def test_schematic_cut_at_the_booster_gates_and_the_servo():
     text = readout.cut_copy(SCHEMATIC.read_text())
     first = text.splitlines()[0].split()
     assert first[:2] == [".subckt", "folder_readout"]
-    assert first[-6:] == readout.EXTRA_PORTS
+    assert first[-8:] == readout.EXTRA_PORTS
     devices = instances(text)
     assert devices["XMBOP"] == ("GP", "SPB", "VDD")
     assert devices["XMBON"] == ("GN", "SNB", "VDD")
     assert devices["XMSV"] == ("SHIFT", "SERVOB", "VDD")
+    assert devices["XMSB"] == ("SERVO", "RSB", "ST")
     assert devices["XMSSP"] == ("SP", "SHIFT", "VSS")
     # nothing else is on the far side of a cut
-    assert sum("SPB" in terminals or "SNB" in terminals or "SERVOB" in terminals for terminals in devices.values()) == 3
+    far = {"SPB", "SNB", "SERVOB", "RSB"}
+    assert sum(bool(far & set(terminals)) for terminals in devices.values()) == 4
 
 
 def test_extracted_fingers_are_all_cut():
@@ -139,8 +141,31 @@ def test_offset_that_moves_nothing_refused(bench, tmp_path):
     shutil.copytree(folder, copy)
     text = (copy / "offset.dat").read_text()
     second = [match.start() for match in re.finditer(r"(?m)^\s*v-sweep", text)][1]
-    (copy / "offset.dat").write_text(text[:second] + text[:second])
+    third = [match.start() for match in re.finditer(r"(?m)^\s*v-sweep", text)][2]
+    (copy / "offset.dat").write_text(text[:second] + text[:second] + text[third:])
     with pytest.raises(readout.ReadoutError, match="the offset step moved FP - FN by 0 mV"):
+        readout.figures(output, copy)
+
+
+def test_servo_offset_that_moves_nothing_refused(bench, tmp_path):
+    folder, output = bench
+    copy = tmp_path / "copy"
+    shutil.copytree(folder, copy)
+    text = (copy / "offset.dat").read_text()
+    starts = [match.start() for match in re.finditer(r"(?m)^\s*v-sweep", text)]
+    (copy / "offset.dat").write_text(text[:starts[2]] + text[:starts[1]])
+    with pytest.raises(readout.ReadoutError, match="the servo's offset moved the folding nodes by 0 mV"):
+        readout.figures(output, copy)
+
+
+def test_missing_offset_sweep_refused(bench, tmp_path):
+    folder, output = bench
+    copy = tmp_path / "copy"
+    shutil.copytree(folder, copy)
+    text = (copy / "offset.dat").read_text()
+    third = [match.start() for match in re.finditer(r"(?m)^\s*v-sweep", text)][2]
+    (copy / "offset.dat").write_text(text[:third])
+    with pytest.raises(readout.ReadoutError, match="holds 2 sweeps, expected 3"):
         readout.figures(output, copy)
 
 
@@ -149,10 +174,10 @@ def test_offset_that_moves_nothing_refused(bench, tmp_path):
 # A loop is opened for AC by a large inductor and capacitor, which keep its DC operating point. The boosters are
 # opened at their gates, whose small load moves with them. The servo is opened at the drain of MSV rather than
 # at its gate, so that the gate's load stays on SERVO, the node whose impedance is taken.
-CLOSED = ["VLP SP SPB 0", "VLN SN SNB 0", "VLS SERVO SERVOB 0"]
+CLOSED = ["VLP SP SPB 0", "VLN SN SNB 0", "VLS SERVO SERVOB 0", "VOS RSB RS 0"]
 LINKS = {
     "closed": CLOSED,
-    "boosters_open": ["LLP SP SPB 1e9", "CBP SPB 0 1", "LLN SN SNB 1e9", "CBN SNB 0 1", "VLS SERVO SERVOB 0"],
+    "boosters_open": ["LLP SP SPB 1e9", "CBP SPB 0 1", "LLN SN SNB 1e9", "CBN SNB 0 1", "VLS SERVO SERVOB 0", "VOS RSB RS 0"],
     "servo_open": CLOSED,
 }
 OPEN_DRAIN = ["LLD SHIFT SHIFTB 1e9", "CBD SHIFTB 0 1"]
@@ -203,3 +228,43 @@ def test_loop_gains_against_blackman(bench, tmp_path):
         assert found["phase_margin_deg"] == pytest.approx(estimate["phase_margin_deg"], abs=3)
         assert found["unity_mhz"] == pytest.approx(estimate["unity_mhz"], rel=0.1)
         assert found["loop_gain_db"] == pytest.approx(estimate["loop_gain_db"], abs=1)
+
+
+# second method for the offset figures: other disturbances of the same nodes, in the plain netlist
+
+def sweep_of(folder, netlist_text):
+    """(crossing, FP - FN, mean of FP and FN) near T1 and T3 in the first dc sweep of the bench on `netlist_text`."""
+    kit_spiceinit(folder)
+    (folder / "header.spice").write_text(TYPICAL)
+    path = folder / "netlist.spice"
+    path.write_text(netlist_text)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("PDK", "ihp-sg13g2")
+        readout.loop.run(ROOT / "benches" / "readout.sp", folder, path, folder / "header.spice",
+                         copy=readout.cut_copy, data=readout.DATA)
+    first = measure.read_wrdata(folder / "offset.dat")[0]
+    return [readout._crossing(*first, at) for at in (0.735, 1.005)]
+
+
+@pytest.mark.parametrize("line, change, figure, index", [
+    # 2 % more shift resistance on the FP side lifts FP alone
+    ("XRSP FP SP VSS rppd w=0.5u l=100u", "XRSP FP SP VSS rppd w=0.5u l=102u", "crossing_per_offset", 1),
+    # 1 % more replica resistance lowers RS, and the servo lowers both folding nodes with it
+    ("XRREP VDD RS VSS rppd w=1u l=27u", "XRREP VDD RS VSS rppd w=1u l=27.27u", "crossing_per_level", 2),
+])
+def test_offset_figures_against_other_disturbances(bench, tmp_path, line, change, figure, index):
+    folder, output = bench
+    figures = readout.figures(output, folder)
+    text = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
+    assert line in text
+    (tmp_path / "base").mkdir()
+    (tmp_path / "changed").mkdir()
+    base = sweep_of(tmp_path / "base", text)
+    changed = sweep_of(tmp_path / "changed", text.replace(line, change))
+    for tap, before, after in zip(("t1", "t3"), base, changed):
+        moved = after[index] - before[index]
+        assert abs(moved) > 0.2e-3, f"the change moved the folding nodes by only {moved * 1e3:.3f} mV"
+        ratio = (after[0] - before[0]) / moved
+        print(f"{figure}_{tap}: {figures[f'{figure}_{tap}']:.3e} by the bench, {ratio:.3e} by the change "
+              f"({moved * 1e3:.3f} mV)")
+        assert figures[f"{figure}_{tap}"] == pytest.approx(ratio, rel=0.1, abs=2e-6)

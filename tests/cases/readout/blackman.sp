@@ -16,7 +16,7 @@ CLN OUTN 0 50f
 IFP 0 FP dc 0 ac 0
 IFN 0 FN dc 0 ac 0 180
 ISV 0 SERVO dc 0 ac 0
-XDUT VDD VSS VIN VREFP VREFN IBIAS OUTP OUTN T1 T2 T3 SP SPB SN SNB SERVO SERVOB FP FN folder_readout
+XDUT VDD VSS VIN VREFP VREFN IBIAS OUTP OUTN T1 T2 T3 SP SPB SN SNB SERVO SERVOB RS RSB FP FN folder_readout
 
 .control
 set wr_vecnames
