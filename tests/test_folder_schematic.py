@@ -22,8 +22,8 @@ def test_every_tail_is_the_measured_rgc_source():
 def test_pairs_and_string_are_instances_of_their_cells():
     sheet = schematic.read(ROOT / "cells" / "folder.spice", "folder")
     models = sorted(instance.model for instance in sheet.instances if not instance.model.startswith("sg13_"))
-    assert models == ["resistor_string", "rgc_source", "rgc_source", "rgc_source", "rppd", "rppd", "rppd", "rppd",
-                      "source_pair", "source_pair"]
+    assert models == ["cap_cmim", "cap_cmim", "resistor_string", "rgc_source", "rgc_source", "rgc_source",
+                      *8 * ["rppd"], "source_pair", "source_pair"]
 
 
 def test_tail_copy_faults_follow_the_cells():

@@ -2,6 +2,7 @@
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.2
 .include cells.sp
