@@ -2,7 +2,8 @@
 
     python3 -m autra.measure rout [FOLDER]     rout_mohm, x_shift_mv and the low-end operating point
     python3 -m autra.measure step [FOLDER]     rgc_overshoot_pct
-    python3 -m autra.measure dc [FOLDER]       crossings, crossing and position errors, swing, supply current, tail headroom
+    python3 -m autra.measure dc [FOLDER]       crossings, crossing and position errors, swing, supply current, tail headroom,
+                                               readout level and offset at the crossings
     python3 -m autra.measure ac [FOLDER]       bandwidth_mhz, the lowest over the crossings
     python3 -m autra.measure settle [FOLDER]   settle_ns and step_overshoot_pct, the largest over the crossings
     python3 -m autra.measure powerup [FOLDER]  powerup_error_mv and powerup_settle_us
@@ -150,6 +151,7 @@ FOLD_TAPS = ("v(t1)", "v(t3)")
 FOLD_SUPPLIES = ("i(vdd)", "i(vrp)")
 # the dummy source sits on FP, far above its node X, and its probe would void the run of a fault that drops it
 FOLD_TAILS = (("v(xdut.tail0)", "v(xdut.xt0.x)"), ("v(xdut.tail1)", "v(xdut.xt1.x)"))
+FOLD_READOUT = ("v(xdut.fp)", "v(xdut.fn)", "v(xdut.rs)")
 
 
 def zero_crossings(inputs, values):
@@ -180,14 +182,19 @@ def _value_at(inputs, values, place):
 
 
 def fold(names, rows, sweep="v-sweep", outputs=FOLD_OUTPUTS, taps=FOLD_TAPS, supplies=FOLD_SUPPLIES,
-         tails=FOLD_TAILS):
+         tails=FOLD_TAILS, readout=FOLD_READOUT):
     """Figures of the folding amplifier from one dc sweep of VIN, whose first and last values are VREFN and VREFP.
 
     Pair k compares VIN with taps[k]. With exactly one crossing for each pair they pair in order; otherwise
     each pair takes the crossing nearest its tap, and a pair without any crossing counts the whole range.
     The signed error of each tap's crossing is printed under the tap's name, crossing_error_t1_mv for v(t1).
+
+    The readout nodes are FP, FN and RS, in that order. level_error_mv is (FP + FN)/2 - RS at each pair's
+    crossing, the signed value of larger magnitude over the pairs; a pair without a crossing takes the value
+    of larger magnitude over the whole sweep. FP - FN at each pair's crossing is printed under the tap's
+    name, fp_fn_t1_mv for v(t1); a pair without a crossing reads it where VIN equals its tap.
     """
-    wanted = (sweep, *outputs, *taps, *supplies, *(node for tail in tails for node in tail))
+    wanted = (sweep, *outputs, *taps, *supplies, *(node for tail in tails for node in tail), *readout)
     columns = {name: _column(names, name) for name in wanted}
     if len(rows) < 3:
         raise MeasureError(f"{len(rows)} points in the dc sweep; at least 3 are needed")
@@ -228,6 +235,19 @@ def fold(names, rows, sweep="v-sweep", outputs=FOLD_OUTPUTS, taps=FOLD_TAPS, sup
         interval = bisect.bisect_left(crossings, place)
         peaks[interval] = max(peaks[interval], abs(value))
 
+    # readout level and offset at each pair's crossing
+    fp, fn, rs = (values(node) for node in readout)
+    level = [(p + n) / 2 - r for p, n, r in zip(fp, fn, rs)]
+    offset = [p - n for p, n in zip(fp, fn)]
+    levels, offsets = [], []
+    for k, crossing in enumerate(chosen):
+        if crossing is None:
+            levels.append(max(level, key=abs))
+            offsets.append(_value_at(inputs, offset, _input_at_tap(inputs, tap_values[k], taps[k])))
+        else:
+            levels.append(_value_at(inputs, level, crossing))
+            offsets.append(_value_at(inputs, offset, crossing))
+
     supply = [-sum(currents) for currents in zip(*(values(name) for name in supplies))]
     headroom = min(t - x for tail, node in tails for t, x in zip(values(tail), values(node)))
     figures = {"crossings": len(crossings)}
@@ -239,7 +259,16 @@ def fold(names, rows, sweep="v-sweep", outputs=FOLD_OUTPUTS, taps=FOLD_TAPS, sup
         "swing_mv": min(peaks) * 1e3,
         "supply_current_ma": max(supply) * 1e3,
         "tail_headroom_mv": headroom * 1e3,
-    }
+        "level_error_mv": max(levels, key=abs) * 1e3,
+    } | {f"fp_fn_{_net(tap)}_mv": value * 1e3 for tap, value in zip(taps, offsets)}
+
+
+def _input_at_tap(inputs, tap_values, tap):
+    """The input at which VIN equals the voltage of `tap`; a tap outside the sweep raises."""
+    places = zero_crossings(inputs, [vin - value for vin, value in zip(inputs, tap_values)])
+    if len(places) != 1:
+        raise MeasureError(f"VIN equals {tap} {len(places)} times in the sweep, expected once")
+    return places[0]
 
 
 def _net(probe):

@@ -14,6 +14,6 @@ XDUT VDD VSS VIN VREFP VREFN IBIAS OUTP OUTN T1 T2 T3 folder
 set wr_vecnames
 set wr_singlescale
 dc VIN 0.6 1.14 0.5m
-wrdata dc.dat v(outp) v(outn) v(t1) v(t2) v(t3) i(vdd) i(vrp) v(xdut.tail0) v(xdut.tail1) v(xdut.xt0.x) v(xdut.xt1.x)
+wrdata dc.dat v(outp) v(outn) v(t1) v(t2) v(t3) i(vdd) i(vrp) v(xdut.tail0) v(xdut.tail1) v(xdut.xt0.x) v(xdut.xt1.x) v(xdut.fp) v(xdut.fn) v(xdut.rs)
 .endc
 .end

@@ -2,6 +2,7 @@ import importlib.util
 import re
 import shutil
 import subprocess
+import tomllib
 
 import pytest
 
@@ -18,6 +19,11 @@ def figures_of(case, module=measure):
     return module.fold(names, rows)
 
 
+def spec_row(name):
+    rows = tomllib.loads((ROOT / "signoff" / "folder.toml").read_text())["spec"]
+    found = [row for row in rows if row["name"] == name]
+    assert len(found) == 1, f"signoff/folder.toml has {len(found)} rows named {name}"
+    return found[0]
 
 
 def printed(run):
@@ -55,6 +61,8 @@ def test_nominal_sweep():
     assert figures["swing_mv"] == pytest.approx(130)
     assert figures["supply_current_ma"] == pytest.approx(0.9)
     assert figures["tail_headroom_mv"] == pytest.approx(310)
+    assert figures["level_error_mv"] == pytest.approx(0, abs=1e-4)
+    assert (figures["fp_fn_t1_mv"], figures["fp_fn_t3_mv"]) == pytest.approx((1.5, 1.5), abs=1e-4)
 
 
 @pytest.mark.parametrize("case, name, value, limit", [
@@ -133,6 +141,59 @@ def test_other_counts_of_crossings(case, crossings, signed, crossing_error, posi
     assert figures["swing_mv"] == pytest.approx(swing)
 
 
+# readout level and offset
+
+@pytest.mark.parametrize("case, value", [
+    ("level_below_high", 4.99),
+    ("level_above_high", 5.01),
+    ("level_above_low", -4.99),
+    ("level_below_low", -5.01),
+])
+def test_level_either_side_of_limit(case, value):
+    row = spec_row("readout_level")
+    assert row["figure"] == "dc.level_error_mv"
+    assert (row["min"], row["max"]) == (-5, 5)
+    figures = figures_of(case)
+    assert figures["level_error_mv"] == pytest.approx(value, abs=1e-4)
+    assert (row["min"] <= figures["level_error_mv"] <= row["max"]) == (abs(value) < 5)
+    assert figures["crossings"] == 2
+
+
+@pytest.mark.parametrize("case, level", [("level_larger_first", 4.0), ("level_larger_last", -4.0)])
+def test_level_takes_larger_crossing(case, level):
+    # the other crossing reads 3 mV of the opposite sign, and the level reaches 8 mV between the crossings
+    assert figures_of(case)["level_error_mv"] == pytest.approx(level, abs=1e-4)
+
+
+def test_level_without_crossing_takes_whole_sweep():
+    # the level is 1 and 2 mV at the taps and -7 mV at 0.9 V
+    figures = figures_of("level_no_crossing")
+    assert figures["crossings"] == 0
+    assert figures["level_error_mv"] == pytest.approx(-7.0, abs=1e-4)
+    assert (figures["fp_fn_t1_mv"], figures["fp_fn_t3_mv"]) == pytest.approx((-0.25, -3.25), abs=1e-4)
+
+
+def test_offset_at_each_crossing():
+    # the crossings lie 4 mV from their taps, where FP - FN is 1 mV lower and the offset 9 mV between them
+    figures = figures_of("offset_opposite")
+    assert figures["crossings"] == 2
+    assert (figures["fp_fn_t1_mv"], figures["fp_fn_t3_mv"]) == pytest.approx((2.0, -3.0), abs=1e-4)
+    assert figures["level_error_mv"] == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, level, offsets", [
+    ("one_crossing", 0, (1.5, 1.5)),
+    ("three_crossings", 0, (1.5, 1.5)),
+    ("no_crossing", 0, (0.25, -0.325)),
+])
+def test_readout_at_other_counts_of_crossings(case, level, offsets):
+    # without a crossing, FP - FN is read where VIN meets each tap, and T3 falls between samples across a bend
+    # of OUTP - OUTN
+    figures = figures_of(case)
+    assert figures["level_error_mv"] == pytest.approx(level, abs=1e-4)
+    assert (figures["fp_fn_t1_mv"], figures["fp_fn_t3_mv"]) == pytest.approx(offsets, abs=1e-4)
+
+
 # command line
 
 def test_cli_prints_figures():
@@ -141,7 +202,8 @@ def test_cli_prints_figures():
     assert "crossings = 2\n" in run.stdout
     assert printed(run) == pytest.approx({"crossings": 2, "crossing_error_t1_mv": 0, "crossing_error_t3_mv": 0,
                                           "crossing_error_mv": 0, "position_error_mv": 0,
-                                          "swing_mv": 130, "supply_current_ma": 0.9, "tail_headroom_mv": 310},
+                                          "swing_mv": 130, "supply_current_ma": 0.9, "tail_headroom_mv": 310,
+                                          "level_error_mv": 0, "fp_fn_t1_mv": 1.5, "fp_fn_t3_mv": 1.5},
                                          abs=1e-4)
 
 
@@ -153,8 +215,9 @@ def test_cli_reads_signoff_dir():
 
 @pytest.mark.parametrize("case, message", [
     ("empty", "no data"),
-    ("truncated", ":57: unreadable line"),
+    ("truncated", ":58: unreadable line"),
     ("no_second_x", r"no vector v\(xdut.xt1.x\)"),
+    ("no_fp", r"no vector v\(xdut.fp\)"),
     ("two_points", "2 points in the dc sweep"),
     ("reversed", "v-sweep does not increase"),
     ("two_runs", "holds 2 runs"),
