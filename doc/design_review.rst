@@ -122,9 +122,9 @@ the folder's layout.
      - shrink_tail fails spec:position_error, a nominal row.
      - The fault shrink_tail (``tests/faults/shrink_tail.patch``, written by ``tests/faults/make_tail_copies.py``) gives tail 0 a copy of rgc_source with M1 at half width, and ``signoff run`` on commit e7501ff reports it caught by spec:position_error on the schematic, where the position error reaches 59.7 to 90.7 mV. ``tests/test_folder_schematic.py`` fails while the patch differs from the one that the script writes from the present cells. The layout part of the fault comes with the folder's layout.
 
-The fifth version adds the regulated readout. Of its faults, the tail's part of DR21 is
-covered here. DR20 and the rest of DR21 come with the readout and the sizing study, and
-DR22 to DR24 with the readout.
+The fifth version adds the regulated readout. Its faults are covered below, except the
+sizing study's part of DR21 and the drawn area of DR22, which come with the study and the
+folder's layout.
 
 .. list-table::
    :header-rows: 1
@@ -135,11 +135,31 @@ DR22 to DR24 with the readout.
      - severity
      - fix
      - covered by
+   * - DR20
+     - The readout's crossing figures were the absolute statistic that DR15 retired, which reads 0.4 to 0.6 mV low, so the steering point's signed error was 3.80 to 3.96 mV, 1 to 5 % under the limit.
+     - hides a binding row
+     - Signed figures throughout; the study scores the signed rows.
+     - crossing_error_t1 and crossing_error_t3 on 30 samples at every corner on the regulated folder's schematic (``signoff sim ... --out build/signoff/regulated`` on commit a97f1a4, ``doc/sizing.rst``): -7.50 to +10.06 mV at T1 and -10.46 to +7.86 mV at T3 at fast_hot, beside 8.27 mV for the absolute row at the same corner. All three rows are on the pending list. The study's scoring is not built yet.
    * - DR21
      - The steering point of the readout could not pass the 10 % gate, and its supply of 1.455 mA assumed lean tail amplifiers of 16 uA while the tail table allowed 30 uA.
      - blocks sign-off
      - The tail's amplifier and bias budget is 20 uA at typical; the string's current is a lever of the study.
-     - The row rgc_amplifier_current (at most 20 uA at typical) on the rgc_op bench, which measures everything that the cell's VDD feeds: 16.17 uA at typical after extraction, 15.4 to 18.0 uA over the corners (``signoff run`` on commit e7501ff). The folder's schematic with these tails draws 1.102 to 1.162 mA (``doc/sizing.rst``). The study's part is not built yet.
+     - The row rgc_amplifier_current (at most 20 uA at typical) on the rgc_op bench, which measures everything that the cell's VDD feeds: 16.17 uA at typical after extraction, 15.4 to 18.0 uA over the corners (``signoff run`` on commit e7501ff). The regulated folder's schematic draws 1.151 to 1.204 mA, its regulation 49.3 to 53.2 uA (row readout_current, at most 60 uA), and its settling time is 1.75 ns at fast_hot against 2 ns (commit a97f1a4, ``doc/sizing.rst``). The study's part is not built yet.
+   * - DR22
+     - The readout's area line counted device area only, and the bypass capacitor cannot shrink, because its divider with the booster's input leaves a slow tail in the step that grows as it shrinks.
+     - breaks area margin
+     - Area line 2,000 um2 drawn; the slow tail is held inside 1 % over 2 us by the step bench.
+     - The regulation takes 1196.8 um2 of W times L with its rppd and MIM capacitors (``cells/folder.spice``). The settle bench steps VIN by 10 mV across each crossing and holds OUTP-OUTN within 1 % of its step from 2 ns to 2 us after the edge (row readout_settle): 0.86 to 1.75 ns on the schematic at every corner. A larger booster deepens the tail (24/0.2 um gave 9.1 ns at fast_hot). ``tests/test_settle_measure.py`` checks the measure against tau ln 100 on an RC deck. The drawn area comes with the folder's layout.
+   * - DR23
+     - No check held the servo in range: the power-up bench compared FP with the circuit's own operating point, so a railed servo passed every bench.
+     - weakens a check
+     - The dc bench prints the mean of FP and FN minus RS and a bench prints the shift current, with bounds; the power-up bench compares with RS to the end of a long run; a loop with no unity-gain crossing fails.
+     - Rows readout_level (within 5 mV, dc bench), readout_shift (at least 0.5 uA, readout bench), readout_powerup (within 5 mV of RS from 5 to 20 us) and the two loop margins, whose bench exits non-zero for a loop that never reaches unity gain (``tests/test_readout.py``, ``tests/test_loop_measure.py``). On the regulated schematic the level is -1.7 to -3.0 mV and the power-up error at most 3.0 mV. The fault servo_out_of_range weakens MSV so the servo rails: the folding nodes sit 37 to 150 mV below RS while the crossings barely move, and readout_level fails at every corner (``signoff run``, faults check). The folder without regulation fails readout_level and readout_powerup at every corner (32.8 to 64.7 mV). The shift current is printed by the readout bench rather than the dc bench, because the dc bench also runs on the folder without regulation, where no shift sink exists.
+   * - DR24
+     - The guard-ring check's list left out the readout's matched groups, so a booster drawn without its ring would pass.
+     - weakens a check
+     - The check covers every matched group of the readout, with a unit case that removes the booster's ring.
+     - ``checks/guard_rings.py`` requires a ring of the right kind around every device, so it has no list to extend. ``tests/test_guard_ring_check.py`` draws two boosters in their n+ ring beside the shift resistors in a p+ ring (passes), and the same with the boosters' ring left out or with the boosters inside the resistors' ring (each fails with a line for each booster). The folder's own layout, with all the readout's groups, is not drawn yet.
 
 A second reading of the plan, made without simulation, gave one more case, which the
 project keeps as its own.

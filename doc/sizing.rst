@@ -84,7 +84,7 @@ The bandwidth figure is therefore checked against ngspice's own -3 dB measure of
 run (``tests/test_folder_second.py``).
 
 The folder with lean tails
---------------------------
+--------------------------------------------------------------------------------------------
 
 The tails were then redrawn lean (``rgc_source`` in ``doc/primitives.rst``): the same
 M0 and M1, and an amplifier and bias of 16.2 uA at typical in place of 66 uA. The rest
@@ -126,6 +126,179 @@ same schematic its dc bench moves a crossing 60 to 91 mV from its ideal place (p
 error 59.7 mV at fast_cold to 90.7 mV at slow_hot, ``signoff sim signoff/folder.toml dc
 --schematic --samples 0`` on a patched copy of commit e7501ff), and ``signoff run`` reports it caught by
 spec:position_error, a nominal row that adds seven dc runs (design review DR19).
+
+The regulated readout
+---------------------------------------------------------------------------------------------------
+
+The folding nodes set the bandwidth of the first sizing, so the readout is regulated. On
+each side a PMOS booster (MBOP, MBON, 16/0.13 um in 4 fingers) senses its folding node
+through a level shift and drives the gate of its MC, which lowers the node's impedance
+by one plus the booster's gain. The booster runs from VDD into an NMOS sink of 24 uA that
+mirrors IBIAS. The level shift is an rppd resistor of 0.5/100 um from the folding node to
+the booster's gate (SP, SN), bypassed by a 17/17 um MIM capacitor (about 430 fF) and
+loaded by a shift sink. Two long PMOS devices in triode average FP and FN into AVG. A
+servo with a 0.25 uA NMOS input pair compares AVG with the replica node RS, integrates on
+a 100 um2 PMOS gate capacitor (SERVO), and sets the shift current of both sides through
+MSV and one mirror. An rppd resistor of 0.5/24 um from each MC gate to a midpoint DAMP,
+held only by a PMOS gate capacitor, damps the booster loop. DAMP has no other connection,
+so at DC no current leaves the MC gates and the common mode is set by the servo alone.
+MC is narrowed to 16/0.15 um in 4 fingers, because its gate is now the booster's load.
+The regulation takes 1196.8 um2 of W times L (rppd and capacitors included), summed from
+``cells/folder.spice``.
+
+The booster is active at DC, so its level follows its own VSG and the shift current.
+The servo trims the shift from 59 mV at fast_hot to 307 mV at slow_cold, so that the mean
+of FP and FN lies 1.7 to 3.0 mV below RS at every corner with no trim. Above a few MHz
+the bypass capacitor carries the signal, and its divider with the booster's input leaves
+a slow tail in the step of the output, which the settle bench holds inside 1 % over 2 us.
+A larger booster, for a smaller offset, deepens that tail: 24/0.2 um gave a settling time
+of 9.1 ns and 32/0.26 um 16.4 ns at fast_hot (``settle --schematic`` on
+``-D folder_schematic`` copies of commit a97f1a4), against 1.75 ns for 16/0.13 um.
+
+The readout rows come from four benches. The step of VIN (settle), the power-up from
+every node at 0 V compared with RS to 20 us (powerup), and the mean of FP and FN minus
+RS at each crossing (dc, level_error_mv) run on any folder. The readout bench runs on a
+copy of the folder whose booster gates, servo output and servo input are cut, made by
+``python3 -m autra.readout`` from the netlist under test. It measures the common-mode
+and the differential booster loop and the servo loop at each crossing by double
+injection, and fails when a loop never reaches unity gain. The booster loops are swept
+from 10 MHz, because below that the servo holds the common mode. The bench also prints
+the shift current and the current of the whole regulation, and how far 1 mV at the FP
+side's booster gate or at the servo's input moves each crossing.
+
+With and without regulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row of the specification and of the project at every corner on the schematic,
+with the regulation (``signoff sim signoff/folder.toml dc ac folder_op settle powerup
+readout --schematic -j 5 --out build/signoff/regulated``) and without it at the same
+sizes (the same command without the readout bench and with ``-D
+folder_schematic=build/unregulated/folder.spice``, the copy that ``python3 -m
+autra.unregulated`` writes, with both MC gates on VCASP), both on commit a97f1a4. The
+crossing errors are over 30 mismatch samples, as mean minus and plus 3 sigma for T1 and T3
+and mean plus 3 sigma for the larger absolute one.
+
+==============  ===============  ===============  =========  =======  =========  ========  ========
+corner          crossing error   crossing error   crossing   swing    bandwidth  supply    tail
+                T1 (mV)          T3 (mV)          error                          current   headroom
+                                                  (mV)       (mV)     (MHz)      (mA)      (mV)
+==============  ===============  ===============  =========  =======  =========  ========  ========
+with regulation
+---------------------------------------------------------------------------------------------------
+typical         -6.26 .. 6.83    -7.47 .. 6.84    6.19       163.7    771.8      1.173     221.3
+slow_cold       -6.14 .. 6.56    -7.37 .. 6.87    5.96       184.8    807.4      1.156     139.1
+slow_hot        -7.04 .. 9.37    -10.18 .. 7.80   8.28       143.7    641.9      1.151     215.5
+fast_cold       -5.54 .. 5.93    -6.41 .. 5.96    5.27       163.6    875.0      1.204     242.0
+fast_hot        -7.50 .. 10.06   -10.46 .. 7.86   8.27       123.1    684.2      1.177     318.8
+slow_fast_cold  -5.86 .. 6.32    -6.82 .. 6.29    5.64       149.6    879.6      1.170     188.4
+fast_slow_hot   -6.38 .. 8.84    -9.58 .. 7.09    7.97       153.9    646.6      1.180     267.7
+without regulation
+---------------------------------------------------------------------------------------------------
+typical         -8.82 .. 10.44   -10.60 .. 8.90   8.63       102.6    653.8      1.028     222.8
+slow_cold       -6.75 .. 7.53    -7.70 .. 6.84    6.06       119.0    648.1      1.011     140.6
+slow_hot        -9.07 .. 12.32   -12.56 .. 9.24   10.02      88.6     566.3      1.008     217.5
+fast_cold       -8.01 .. 9.40    -9.49 .. 8.03    7.77       104.5    731.3      1.062     243.1
+fast_hot        -11.31 .. 15.73  -15.99 .. 11.51  12.74      76.8     632.2      1.057     319.8
+slow_fast_cold  -8.36 .. 9.78    -9.82 .. 8.30    7.92       92.8     738.8      1.019     189.5
+fast_slow_hot   -8.73 .. 12.28   -12.56 .. 8.97   9.95       97.0     563.5      1.047     269.6
+limit           -4 .. 4          -4 .. 4          at most 4  >= 100   >= 600     <= 1.5    >= 150
+==============  ===============  ===============  =========  =======  =========  ========  ========
+
+==============  =======  ==========  ========  =========  =========  ========  ========  =========
+corner          settle   power-up    level     booster    servo      shift     readout   position
+                (ns)     error (mV)  (mV)      margin     margin     current   current   error
+                                               (deg)      (deg)      (uA)      (uA)      (mV)
+==============  =======  ==========  ========  =========  =========  ========  ========  =========
+with regulation
+--------------------------------------------------------------------------------------------------
+typical         1.03     2.82        -2.78     95.9       70.3       4.01      51.5      0.10
+slow_cold       0.94     2.71        -2.68     86.3       61.1       5.53      51.1      0.01
+slow_hot        1.41     3.01        -2.97     100.6      72.9       3.03      49.7      0.95
+fast_cold       0.89     2.37        -2.35     94.5       69.0       4.56      53.1      0.01
+fast_hot        1.75     1.92        -1.67     113.9      78.9       1.47      49.4      1.08
+slow_fast_cold  0.86     2.45        -2.43     94.6       67.8       5.35      53.2      0.01
+fast_slow_hot   1.46     2.62        -2.58     99.9       74.1       2.32      49.3      1.07
+without regulation
+--------------------------------------------------------------------------------------------------
+typical         3.23     50.62       51.88     n/a        n/a        n/a       n/a       0.10
+slow_cold       2.73     63.46       64.71     n/a        n/a        n/a       n/a       0.01
+slow_hot        3.88     54.77       55.68     n/a        n/a        n/a       n/a       0.94
+fast_cold       2.80     44.82       46.20     n/a        n/a        n/a       n/a       0.01
+fast_hot        3.99     31.72       32.77     n/a        n/a        n/a       n/a       1.07
+slow_fast_cold  2.82     47.03       48.15     n/a        n/a        n/a       n/a       0.01
+fast_slow_hot   3.93     51.03       52.13     n/a        n/a        n/a       n/a       1.06
+limit           <= 2     <= 5        -5 .. 5   >= 45      >= 45      >= 0.5    <= 60     at most 4
+==============  =======  ==========  ========  =========  =========  ========  ========  =========
+
+Both crossings were found at every corner in both runs. The readout bench does not run
+without the regulation, which has no loops to cut (n/a in the table). The stretch rows at
+1.08 V give a smallest swing of 119.1 mV (fast_hot) and a lowest bandwidth of 440.7 MHz
+(slow_hot) with the regulation, and 73.1 mV and 554.9 MHz without it. At 1.08 V the MC
+gates sit near 0.3 V at the hot slow corners, the booster's sink leaves saturation, and the
+booster loop's unity gain falls to 74 MHz at slow_hot (``readout --at vdd=1.08``), so the
+regulation costs bandwidth there.
+
+With the regulation, the bandwidth rises from 563.5 to 641.9 MHz at the worst corner and
+passes, the swing rises from 76.8 to 123.1 mV, and the settling time falls from 3.99 to
+1.75 ns. The supply current rises by 120 to 151 uA. The regulation draws 49 to 53 uA of
+it, and each MB carries 17 to 34 uA more (folder_op at typical, fast_hot and slow_cold),
+because without the regulation the narrowed MC lets the folding nodes rise 33 to 65 mV
+above RS, which MB's Vds pays.
+The first sizing with MC at 40/0.15 um and no regulation, above, gave 545.1 MHz and
+107.0 mV. The crossing error still misses at every corner, and the bandwidth margin over
+600 MHz is 7 %, short of the study's 10 % gate. The settling time of 1.75 ns at fast_hot
+leaves 12 %.
+
+Offsets of the readout
+~~~~~~~~~~~~~~~~~~~~~~
+
+The booster's offset reaches FP minus FN directly, and the servo's offset moves the mean
+of FP and FN. The readout bench's offset figures (same run as above) and the spread of the
+dc bench's 30 samples at each corner, computed from the ``fp_fn_t1_mv`` and
+``level_error_mv`` lines of each sample's ``post.log``:
+
+==============  ============  ============  ==========  ==========  ===========  ===========
+corner          crossing T1   crossing T3   FP - FN     FP - FN     level, mean  level, sigma
+                per mV of     per mV of     sigma (mV)  largest     of 30 (mV)   of 30 (mV)
+                FP - FN       FP - FN                   (mV)
+==============  ============  ============  ==========  ==========  ===========  ===========
+typical         0.517         -0.539        2.43        5.64        -3.27        3.20
+slow_cold       0.322         -0.342        2.21        4.82        -3.19        3.28
+slow_hot        0.650         -0.671        1.98        4.19        -3.56        3.27
+fast_cold       0.448         -0.470        2.75        6.28        -2.78        3.24
+fast_hot        0.841         -0.861        3.12        8.85        -2.16        3.18
+slow_fast_cold  0.496         -0.520        2.52        5.32        -2.93        3.29
+fast_slow_hot   0.594         -0.615        2.25        5.65        -3.10        3.20
+==============  ============  ============  ==========  ==========  ===========  ===========
+
+An offset on the FP side moves the two crossings in opposite directions, because FP
+carries the VIN-side drain of one pair and the tap-side drain of the other. The figure is
+largest at fast_hot, where MB runs deepest below its Vdsat, so FP's voltage reaches the
+crossing through MB's conductance. There, FP minus FN alone contributes about 2.6 mV of
+sigma to each crossing (3.12 mV times 0.84), most of the crossing's 2.9 mV. FP minus FN is
+the same at both crossings to within 0.1 uV, so it is the readout's own offset. Without the
+regulation, at the same sizes, its sigma is 1.75 to 3.47 mV (MC's mismatch). The servo's
+offset moves the crossings by less than 0.0002 mV per mV at every corner, because it moves
+both folding nodes together. Its spread (3.2 mV sigma, -10.9 to +2.7 mV over the samples)
+lies outside the 5 mV of the row readout_level in some samples, but that row judges the
+nominal corners, where the servo's range is at stake, and the crossing does not see it.
+Both offset figures agree with other disturbances of the same nodes within 0.1 % and 2 %
+(``tests/test_readout.py``: 2 % more shift resistance on the FP side, 1 % more replica
+resistance).
+
+The brief's faults with the servo in place
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each fault of the brief was applied to a copy of ``cells/folder.spice`` and run with
+``signoff sim signoff/folder.toml dc readout --schematic --samples 0 -D
+folder_schematic=...`` on commit 3f9ccea. drop_dummy_source leaves no crossing at any
+corner (crossings 0), short_string_tap moves a crossing 45.3 to 56.0 mV from its place,
+and shrink_tail 59.8 to 90.7 mV, each caught by its row. In all three the servo stays in
+range: the level lies between -3.5 and -1.6 mV at every corner, so no fault is hidden by
+a shift of the folding nodes. The project's fault servo_out_of_range cuts MSV to 1/8 um.
+The servo then rails, the folding nodes sit 37 to 150 mV below RS while the crossings stay
+within 1.1 mV of their taps, the readout bench refuses the servo loop (no unity-gain
+crossing), and readout_level fails at every corner.
 
 Run times
 ---------
