@@ -339,3 +339,12 @@ to ``nproc``).
    * - 2026-12-21
      - ``signoff sim signoff/folder.toml powerup --schematic -j 3``: a power-up of 20 us at each of 7 corners
      - 35.2 s
+   * - 2026-12-21
+     - ``signoff sim signoff/folder.toml dc ac folder_op settle powerup readout --schematic -j 5``: the regulated folder at 7 corners with 210 mismatch runs of dc (commit a97f1a4)
+     - 193.0 s
+   * - 2026-12-21
+     - the same without the readout bench on the folder without regulation (``-D folder_schematic=build/unregulated/folder.spice``, commit a97f1a4)
+     - 166.2 s
+   * - 2026-12-21
+     - ``signoff run signoff/folder.toml -j 8`` alone: six cells, the regulated folder's dc (210 mismatch runs), ac, settle, powerup and readout benches on its schematic, rout, step and rgc_op after extraction, seven faults (commit 6673522)
+     - 237.0 s
