@@ -334,10 +334,10 @@ to ``nproc``).
      - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone: install, unit tests, guard-ring check and the sign-off run (commit 015ae76)
      - 241.9 s
    * - 2026-12-21
-     - ``signoff sim signoff/folder.toml settle --schematic -j 3``: two steps of VIN at each of 7 corners
+     - ``signoff sim signoff/folder.toml settle --schematic -j 3``: two steps of VIN at each of 7 corners, on the folder before its regulation (commit a9ffbb0)
      - 55.3 s
    * - 2026-12-21
-     - ``signoff sim signoff/folder.toml powerup --schematic -j 3``: a power-up of 20 us at each of 7 corners
+     - ``signoff sim signoff/folder.toml powerup --schematic -j 3``: a power-up of 20 us at each of 7 corners, on the folder before its regulation (commit a9ffbb0)
      - 35.2 s
    * - 2026-12-21
      - ``signoff sim signoff/folder.toml dc ac folder_op settle powerup readout --schematic -j 5``: the regulated folder at 7 corners with 210 mismatch runs of dc (commit a97f1a4)
