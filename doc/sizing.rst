@@ -348,3 +348,6 @@ to ``nproc``).
    * - 2026-12-21
      - ``signoff run signoff/folder.toml -j 8`` alone: six cells, the regulated folder's dc (210 mismatch runs), ac, settle, powerup and readout benches on its schematic, rout, step and rgc_op after extraction, seven faults (commit 6673522)
      - 237.0 s
+   * - 2026-12-21
+     - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone: install, 380 unit tests, guard-ring check and the sign-off run with seven faults (commit 1370535)
+     - 345.4 s
