@@ -21,11 +21,11 @@ CELL = "rgc_source"
 COPY = "rgc_source_loop"
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
-# device whose terminal moves: (gate, the other two terminals, the terminal that moves, its new net)
+# device whose terminal moves: (the net that it leaves, the net that it takes)
 CUTS = {
-    "M2": ("G2", "G", "G2B"),
-    "MNC1": ("F1", "S", "F1C"),
-    "MNC2": ("F2", "S", "F2C"),
+    "M2": ("G2", "G2B"),
+    "MNC1": ("F1", "F1C"),
+    "MNC2": ("F2", "F2C"),
 }
 EXTRA_PORTS = ["G2", "G2B", "F1", "F1C", "F2", "F2C"]
 
@@ -67,47 +67,55 @@ def _mos(words):
     return (*words[1:5], model) if model in MODELS else None
 
 
-def cut_copy(text):
-    """The subcircuit rgc_source_loop, cut and renamed as the module says, as netlist text."""
-    ports, body = subcircuit(text)
-    if {port.lower() for port in ports} & {port.lower() for port in EXTRA_PORTS}:
-        raise LoopError(f"{CELL} already has a port among {' '.join(EXTRA_PORTS)}")
-    found = {name: 0 for name in DEVICES}
+def cut(text, cell, copy, devices, cuts, extra_ports, error=LoopError):
+    """The subcircuit `cell` of a netlist as the subcircuit `copy` with more ports and its loops cut, as text.
+
+    `devices` names each device of interest by its terminals, {name: (model, gate, {the other two terminals})},
+    and the first finger of each is renamed X<name> (later ones X<name>_2 ...). `cuts` moves one terminal of
+    every finger of a device from one net to another, {name: (net, new net)}, the gate first where both match.
+    """
+    ports, body = subcircuit(text, cell)
+    if {port.lower() for port in ports} & {port.lower() for port in extra_ports}:
+        raise error(f"{cell} already has a port among {' '.join(extra_ports)}")
+    found = {name: 0 for name in devices}
     lines = []
     for line in body:
         words = line.split()
         terminals = _mos(words)
-        if terminals is None:
+        name = terminals and _device_of(devices, *terminals)
+        if not name:
             lines.append(line)
             continue
-        drain, gate, source, bulk, model = terminals
-        name = _device_of(model, gate, drain, source)
-        if name is None:
-            lines.append(line)
-            continue
+        drain, gate, source, bulk, _ = terminals
         found[name] += 1
-        if name in CUTS:
-            moved, terminal, new = CUTS[name]
-            if terminal == "G":
-                gate = new
-            elif source.lower() == moved.lower():
-                source = new
-            else:
-                drain = new
+        if name in cuts:
+            moved, new = (net.lower() for net in cuts[name])
+            if gate.lower() == moved:
+                gate = cuts[name][1]
+            elif source.lower() == moved:
+                source = cuts[name][1]
+            elif drain.lower() == moved:
+                drain = cuts[name][1]
         label = f"X{name}" if found[name] == 1 else f"X{name}_{found[name]}"
         lines.append(" ".join([label, drain, gate, source, bulk, *words[5:]]))
     missing = [name for name, count in found.items() if not count]
     if missing:
-        raise LoopError(f"no instance of {', '.join(missing)} found in {CELL} by its terminals")
-    return "\n".join([f".subckt {COPY} {' '.join(ports + EXTRA_PORTS)}", *lines, f".ends {COPY}"]) + "\n"
+        raise error(f"no instance of {', '.join(missing)} found in {cell} by its terminals")
+    return "\n".join([f".subckt {copy} {' '.join(ports + extra_ports)}", *lines, f".ends {copy}"]) + "\n"
 
 
-def _device_of(model, gate, drain, source):
+def _device_of(devices, drain, gate, source, bulk, model):
     sides = {drain.lower(), source.lower()}
-    for name, (kind, device_gate, device_source, device_drain) in DEVICES.items():
-        if kind == model and gate.lower() == device_gate.lower() and sides == {device_source.lower(), device_drain.lower()}:
+    for name, (kind, device_gate, others) in devices.items():
+        if kind == model and gate.lower() == device_gate.lower() and sides == {other.lower() for other in others}:
             return name
     return None
+
+
+def cut_copy(text):
+    """The subcircuit rgc_source_loop, cut and renamed as the module says, as netlist text."""
+    devices = {name: (model, gate, {source, drain}) for name, (model, gate, source, drain) in DEVICES.items()}
+    return cut(text, CELL, COPY, devices, CUTS, EXTRA_PORTS)
 
 
 def run(deck, folder, netlist, header, copy=None, data=("loop.dat",)):
@@ -135,23 +143,29 @@ def run(deck, folder, netlist, header, copy=None, data=("loop.dat",)):
     return output
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def command(argv, program, copy, data, figures, error=LoopError):
+    """The body of a signoff command bench: run the deck in argv on a cut copy of $SIGNOFF_NETLIST in
+    $SIGNOFF_DIR, print `figures(output, folder)`, and return the exit status."""
     if len(argv) != 1:
-        print("usage: python3 -m autra.loop DECK", file=sys.stderr)
+        print(f"usage: python3 -m autra.{program} DECK", file=sys.stderr)
         return 2
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER") if not os.environ.get(name)]
     if missing:
-        print(f"loop: {' '.join(missing)} not set", file=sys.stderr)
+        print(f"{program}: {' '.join(missing)} not set", file=sys.stderr)
         return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        output = run(argv[0], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"])
-        figures = measure.rgc_op(output, Path(os.environ["SIGNOFF_DIR"]))
-    except (LoopError, measure.MeasureError, OSError) as error:
-        print(f"loop: {error}", file=sys.stderr)
+        output = run(argv[0], folder, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], copy=copy, data=data)
+        found = figures(output, folder)
+    except (error, LoopError, measure.MeasureError, OSError) as problem:
+        print(f"{program}: {problem}", file=sys.stderr)
         return 1
-    measure.print_figures(figures)
+    measure.print_figures(found)
     return 0
+
+
+def main(argv=None):
+    return command(sys.argv[1:] if argv is None else argv, "loop", cut_copy, ("loop.dat",), measure.rgc_op)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@ each cut with a probe or offset source. The eight nets are ports of the copy. Th
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -30,7 +29,7 @@ DEVICES = {
     "MST": ("sg13_lv_nmos", "IBIAS", {"ST", "VSS"}),
     "MSD": ("sg13_lv_nmos", "SHIFT", {"SHIFT", "VSS"}),
 }
-CUTS = {"MBOP": "SPB", "MBON": "SNB", "MSV": "SERVOB", "MSB": "RSB"}
+CUTS = {"MBOP": ("SP", "SPB"), "MBON": ("SN", "SNB"), "MSV": ("SERVO", "SERVOB"), "MSB": ("RS", "RSB")}
 EXTRA_PORTS = ["SP", "SPB", "SN", "SNB", "SERVO", "SERVOB", "RS", "RSB"]
 DATA = ("readout.dat", "offset.dat")
 
@@ -39,41 +38,12 @@ class ReadoutError(ValueError):
     pass
 
 
-def _device_of(model, gate, drain, source):
-    sides = {drain.lower(), source.lower()}
-    for name, (kind, device_gate, others) in DEVICES.items():
-        if kind == model and gate.lower() == device_gate.lower() and sides == {other.lower() for other in others}:
-            return name
-    return None
-
-
 def cut_copy(text):
     """The subcircuit folder_readout, cut and renamed as the module says, as netlist text."""
     try:
-        ports, body = loop.subcircuit(text, CELL)
-    except loop.LoopError as error:
-        raise ReadoutError(str(error)) from None
-    if {port.lower() for port in ports} & {port.lower() for port in EXTRA_PORTS}:
-        raise ReadoutError(f"{CELL} already has a port among {' '.join(EXTRA_PORTS)}")
-    found = {name: 0 for name in DEVICES}
-    lines = []
-    for line in body:
-        words = line.split()
-        terminals = loop._mos(words)
-        name = terminals and _device_of(terminals[4], terminals[1], terminals[0], terminals[2])
-        if not name:
-            lines.append(line)
-            continue
-        drain, gate, source, bulk, _ = terminals
-        found[name] += 1
-        if name in CUTS:
-            gate = CUTS[name]
-        label = f"X{name}" if found[name] == 1 else f"X{name}_{found[name]}"
-        lines.append(" ".join([label, drain, gate, source, bulk, *words[5:]]))
-    missing = [name for name, count in found.items() if not count]
-    if missing:
-        raise ReadoutError(f"no instance of {', '.join(missing)} found in {CELL} by its terminals")
-    return "\n".join([f".subckt {COPY} {' '.join(ports + EXTRA_PORTS)}", *lines, f".ends {COPY}"]) + "\n"
+        return loop.cut(text, CELL, COPY, DEVICES, CUTS, EXTRA_PORTS, error=ReadoutError)
+    except loop.LoopError as problem:
+        raise ReadoutError(str(problem)) from None
 
 
 # runs of readout.dat at each crossing, each a voltage run and then a current run
@@ -156,24 +126,7 @@ def figures(output, folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m autra.readout DECK", file=sys.stderr)
-        return 2
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER") if not os.environ.get(name)]
-    if missing:
-        print(f"readout: {' '.join(missing)} not set", file=sys.stderr)
-        return 1
-    folder = os.environ["SIGNOFF_DIR"]
-    try:
-        output = loop.run(argv[0], folder, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"],
-                          copy=cut_copy, data=DATA)
-        found = figures(output, folder)
-    except (ReadoutError, loop.LoopError, measure.MeasureError, OSError) as error:
-        print(f"readout: {error}", file=sys.stderr)
-        return 1
-    measure.print_figures(found)
-    return 0
+    return loop.command(sys.argv[1:] if argv is None else argv, "readout", cut_copy, DATA, figures, error=ReadoutError)
 
 
 if __name__ == "__main__":

@@ -286,10 +286,10 @@ Both offset figures agree with other disturbances of the same nodes within 0.1 %
 (``tests/test_readout.py``: 2 % more shift resistance on the FP side, 1 % more replica
 resistance).
 
-The brief's faults with the servo in place
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The specification's faults with the servo in place
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each fault of the brief was applied to a copy of ``cells/folder.spice`` and run with
+Each circuit fault of the specification was applied to a copy of ``cells/folder.spice`` and run with
 ``signoff sim signoff/folder.toml dc readout --schematic --samples 0 -D
 folder_schematic=...`` on commit 3f9ccea. drop_dummy_source leaves no crossing at any
 corner (crossings 0), short_string_tap moves a crossing 45.3 to 56.0 mV from its place,

@@ -111,6 +111,12 @@ def test_bench_figures_at_typical(bench):
     assert figures["crossing_per_offset_t1"] * figures["crossing_per_offset_t3"] < 0
 
 
+def copy_of(folder, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(folder, copy)
+    return copy
+
+
 @pytest.mark.parametrize("damage, message", [
     (lambda folder, output: (folder / "readout.dat").unlink() or output, "no such file"),
     (lambda folder, output: output.replace("shift_n_ua", "shift_x_ua"), "printed shift_n_ua 0 times"),
@@ -118,54 +124,28 @@ def test_bench_figures_at_typical(bench):
 ])
 def test_damaged_run_refused(bench, tmp_path, damage, message):
     folder, output = bench
-    copy = tmp_path / "copy"
-    shutil.copytree(folder, copy)
+    copy = copy_of(folder, tmp_path)
     with pytest.raises((readout.ReadoutError, measure.MeasureError), match=message):
         readout.figures(damage(copy, output), copy)
 
 
-def test_missing_loop_run_refused(bench, tmp_path):
+HEADERS = {"readout.dat": "frequency", "offset.dat": "v-sweep"}
+
+
+@pytest.mark.parametrize("name, edit, message", [
+    ("readout.dat", lambda runs: runs[:-1], "holds 11 runs, expected 12"),
+    ("offset.dat", lambda sweeps: [sweeps[0], sweeps[0], sweeps[2]], "the offset step moved FP - FN by 0 mV"),
+    ("offset.dat", lambda sweeps: [sweeps[0], sweeps[1], sweeps[0]], "the servo's offset moved the folding nodes by 0 mV"),
+    ("offset.dat", lambda sweeps: sweeps[:2], "holds 2 sweeps, expected 3"),
+])
+def test_edited_data_refused(bench, tmp_path, name, edit, message):
     folder, output = bench
-    copy = tmp_path / "copy"
-    shutil.copytree(folder, copy)
-    text = (copy / "readout.dat").read_text()
-    headers = [match.start() for match in re.finditer(r"(?m)^\s*frequency", text)]
-    (copy / "readout.dat").write_text(text[:headers[-1]])
-    with pytest.raises(readout.ReadoutError, match="holds 11 runs, expected 12"):
-        readout.figures(output, copy)
-
-
-def test_offset_that_moves_nothing_refused(bench, tmp_path):
-    folder, output = bench
-    copy = tmp_path / "copy"
-    shutil.copytree(folder, copy)
-    text = (copy / "offset.dat").read_text()
-    second = [match.start() for match in re.finditer(r"(?m)^\s*v-sweep", text)][1]
-    third = [match.start() for match in re.finditer(r"(?m)^\s*v-sweep", text)][2]
-    (copy / "offset.dat").write_text(text[:second] + text[:second] + text[third:])
-    with pytest.raises(readout.ReadoutError, match="the offset step moved FP - FN by 0 mV"):
-        readout.figures(output, copy)
-
-
-def test_servo_offset_that_moves_nothing_refused(bench, tmp_path):
-    folder, output = bench
-    copy = tmp_path / "copy"
-    shutil.copytree(folder, copy)
-    text = (copy / "offset.dat").read_text()
-    starts = [match.start() for match in re.finditer(r"(?m)^\s*v-sweep", text)]
-    (copy / "offset.dat").write_text(text[:starts[2]] + text[:starts[1]])
-    with pytest.raises(readout.ReadoutError, match="the servo's offset moved the folding nodes by 0 mV"):
-        readout.figures(output, copy)
-
-
-def test_missing_offset_sweep_refused(bench, tmp_path):
-    folder, output = bench
-    copy = tmp_path / "copy"
-    shutil.copytree(folder, copy)
-    text = (copy / "offset.dat").read_text()
-    third = [match.start() for match in re.finditer(r"(?m)^\s*v-sweep", text)][2]
-    (copy / "offset.dat").write_text(text[:third])
-    with pytest.raises(readout.ReadoutError, match="holds 2 sweeps, expected 3"):
+    copy = copy_of(folder, tmp_path)
+    text = (copy / name).read_text()
+    starts = [match.start() for match in re.finditer(rf"(?m)^\s*{HEADERS[name]}", text)]
+    blocks = [text[first:last] for first, last in zip(starts, starts[1:] + [len(text)])]
+    (copy / name).write_text("".join(edit(blocks)))
+    with pytest.raises(readout.ReadoutError, match=message):
         readout.figures(output, copy)
 
 

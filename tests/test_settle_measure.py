@@ -82,7 +82,7 @@ def test_rc_against_hand_value(tmp_path):
 
     # after a ramp of length `rise` the error is (tau/rise)(e^(rise/tau) - 1) e^(-t/tau) of the step, about tau ln 100 + rise/2
     expected = tau * math.log(100 * tau / rise * math.expm1(rise / tau)) * 1e9
-    print(f"settle_ns by autra.measure {figures['settle_ns']:.4f}, by hand {expected:.4f}")
+    print(f"settle_ns by autra.measure {figures['settle_ns']:.4f}, hand value {expected:.4f}")
     assert figures["settle_ns"] == pytest.approx(expected, rel=0.01)
     assert figures["step_overshoot_pct"] < 0.01
 
@@ -92,7 +92,7 @@ def test_rlc_overshoot_against_hand_value(tmp_path):
     zeta = 60 / 2 * math.sqrt(1e-12 / 10e-9)
     figures = run_steps(tmp_path, "R1 VIN M 60\nL1 M OUTP 10n\nC1 OUTP 0 1p")
     expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
-    print(f"step_overshoot_pct by autra.measure {figures['step_overshoot_pct']:.3f}, by hand {expected:.3f}")
+    print(f"step_overshoot_pct by autra.measure {figures['step_overshoot_pct']:.3f}, hand value {expected:.3f}")
     assert figures["step_overshoot_pct"] == pytest.approx(expected, rel=0.01)
 
 
