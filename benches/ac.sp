@@ -2,10 +2,10 @@
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VRP VREFP 0 1.14
-VRN VREFN 0 0.6
+VRP VREFP 0 {vrefp}
+VRN VREFN 0 {vrefn}
 IB VDD IBIAS 10u
-VIN VIN 0 dc 0.6 ac 1
+VIN VIN 0 dc {vrefn} ac 1
 CLP OUTP 0 50f
 CLN OUTN 0 50f
 XDUT VDD VSS VIN VREFP VREFN IBIAS OUTP OUTN T1 T2 T3 folder
@@ -14,7 +14,7 @@ XDUT VDD VSS VIN VREFP VREFN IBIAS OUTP OUTN T1 T2 T3 folder
 set wr_vecnames
 set wr_singlescale
 set appendwrite
-dc VIN 0.6 1.14 1m
+dc VIN $&sweep_low $&sweep_high 1m
 let vd = v(outp) - v(outn)
 meas dc first when vd=0 cross=1
 meas dc second when vd=0 cross=2

@@ -2,10 +2,10 @@
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VRP VREFP 0 1.14
-VRN VREFN 0 0.6
+VRP VREFP 0 {vrefp}
+VRN VREFN 0 {vrefn}
 IB VDD IBIAS 10u
-VIN VIN 0 0.6
+VIN VIN 0 {vrefn}
 CLP OUTP 0 50f
 CLN OUTN 0 50f
 XDUT VDD VSS VIN VREFP VREFN IBIAS OUTP OUTN T1 T2 T3 folder
@@ -20,7 +20,7 @@ let mc_ua = 1e6 * abs(@n.xdut.xmcp.nsg13_lv_pmos[ids])
 let rep_ua = 1e6 * abs(@n.xdut.xmcr.nsg13_lv_pmos[ids])
 let dummy_headroom_mv = 1e3 * (v(xdut.fp) - v(xdut.xtd.x))
 print vx_v tb_v tail0_ua mb_ua mc_ua rep_ua dummy_headroom_mv
-alter VIN dc = 1.14
+alter VIN dc = $&sweep_high
 op
 let fp_top_v = v(xdut.fp)
 let fn_top_v = v(xdut.fn)
@@ -30,7 +30,7 @@ let mb_gds_us = 1e6 * @n.xdut.xmbp.nsg13_lv_pmos[gds]
 let mc_gm_us = 1e6 * @n.xdut.xmcp.nsg13_lv_pmos[gm]
 let top_vds_mv = 1e3 * @n.xdut.xp1.xma.nsg13_lv_nmos[vds]
 print fp_top_v fn_top_v mb_vds_mv mb_vdsat_mv mb_gds_us mc_gm_us top_vds_mv
-dc VIN 0.6 1.14 1m
+dc VIN $&sweep_low $&sweep_high 1m
 let fold_low_v = min(vecmin(v(xdut.fp)), vecmin(v(xdut.fn)))
 let fold_high_v = max(vecmax(v(xdut.fp)), vecmax(v(xdut.fn)))
 print fold_low_v fold_high_v

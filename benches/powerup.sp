@@ -2,8 +2,8 @@
 
 VDD VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 VSS VSS 0 0
-VRP VREFP 0 dc 1.14 pwl(0 0 1u 1.14)
-VRN VREFN 0 dc 0.6 pwl(0 0 1u 0.6)
+VRP VREFP 0 dc {vrefp} pwl(0 0 1u {vrefp})
+VRN VREFN 0 dc {vrefn} pwl(0 0 1u {vrefn})
 IB VDD IBIAS dc 10u pwl(0 0 1u 10u)
 VIN VIN 0 0.87
 CLP OUTP 0 50f

@@ -2,10 +2,10 @@
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VRP VREFP 0 1.14
-VRN VREFN 0 0.6
+VRP VREFP 0 {vrefp}
+VRN VREFN 0 {vrefn}
 IB VDD IBIAS 10u
-VIN VIN 0 dc 0.6
+VIN VIN 0 dc {vrefn}
 CLP OUTP 0 50f
 CLN OUTN 0 50f
 * probes at the cuts, between the shift node and the booster's gate and between the servo and MSV's gate
@@ -26,7 +26,7 @@ set appendwrite
 
 * the crossings, again with the FP side's booster gate 1 mV below its shift node, and again with 1 mV at the
 * servo's input
-dc VIN 0.6 1.14 0.5m
+dc VIN $&sweep_low $&sweep_high 0.5m
 wrdata offset.dat v(outp) v(outn) v(xdut.fp) v(xdut.fn)
 let vd = v(outp) - v(outn)
 meas dc first when vd=0 cross=1
@@ -34,11 +34,11 @@ meas dc second when vd=0 cross=2
 set first = "$&first"
 set second = "$&second"
 alter VLP dc = 1m
-dc VIN 0.6 1.14 0.5m
+dc VIN $&sweep_low $&sweep_high 0.5m
 wrdata offset.dat v(outp) v(outn) v(xdut.fp) v(xdut.fn)
 alter VLP dc = 0
 alter VOS dc = 1m
-dc VIN 0.6 1.14 0.5m
+dc VIN $&sweep_low $&sweep_high 0.5m
 wrdata offset.dat v(outp) v(outn) v(xdut.fp) v(xdut.fn)
 alter VOS dc = 0
 

@@ -13,7 +13,8 @@ CELLS = ["resistor_string", "source_pair", "rgc_source", "folder"]
 def simulate(folder, deck, bench):
     (folder / "cells.sp").write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
     body = (ROOT / "benches" / bench).read_text().split(".control")[0].splitlines()[1:]
-    (folder / "bench_body.sp").write_text("\n".join(body) + "\n")
+    references = (ROOT / "benches" / "references.spice").read_text()
+    (folder / "bench_body.sp").write_text(references + "\n".join(body) + "\n")
     shutil.copy(CASES / "folder_second" / deck, folder)
     output = run_ngspice(folder, deck)
     found = dict(re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", output, re.MULTILINE))

@@ -84,7 +84,7 @@ TYPICAL = ".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerC
 def netlist(folder):
     path = folder / "netlist.spice"
     path.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
-    (folder / "header.spice").write_text(TYPICAL)
+    (folder / "header.spice").write_text(TYPICAL + (ROOT / "benches" / "references.spice").read_text())
     return path
 
 
@@ -215,7 +215,7 @@ def test_loop_gains_against_blackman(bench, tmp_path):
 def sweep_of(folder, netlist_text):
     """(crossing, FP - FN, mean of FP and FN) near T1 and T3 in the first dc sweep of the bench on `netlist_text`."""
     kit_spiceinit(folder)
-    (folder / "header.spice").write_text(TYPICAL)
+    (folder / "header.spice").write_text(TYPICAL + (ROOT / "benches" / "references.spice").read_text())
     path = folder / "netlist.spice"
     path.write_text(netlist_text)
     with pytest.MonkeyPatch.context() as patch:
