@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := source_pair source_pair_w20_l1 source_pair_w120_l0p5 guard_ring rgc_source resistor_string
+CELLS := source_pair source_pair_w20_l1 source_pair_w120_l0p5 guard_ring rgc_source rgc_source_dummy resistor_string
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard autra/*.py)
 

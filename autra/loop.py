@@ -1,11 +1,12 @@
-"""Runs a bench on a copy of rgc_source whose loop is cut at the gate of M2: python3 -m autra.loop DECK
+"""Runs a bench on a copy of rgc_source whose loop is cut at the gate of M2: python3 -m autra.loop DECK [--cell NAME]
 
 The copy is made from the netlist under test ($SIGNOFF_NETLIST, schematic or extracted), so it
 carries that netlist's devices and parasitics. It is named rgc_source_loop and has six more
 ports: G2 and G2B on either side of the cut (G2 the amplifier's output, G2B the gate of M2),
 and F1, F1C, F2 and F2C on either side of the sources of the folding cascodes, for ammeters.
 The first finger of each device of the topology is renamed after it (XM1, XMP1 ...), so the
-deck can probe it the same way on either netlist.
+deck can probe it the same way on either netlist. With --cell rgc_source_dummy the copy is cut from
+the dummy source, a size variant of the same topology.
 """
 
 import os
@@ -112,10 +113,11 @@ def _device_of(devices, drain, gate, source, bulk, model):
     return None
 
 
-def cut_copy(text):
-    """The subcircuit rgc_source_loop, cut and renamed as the module says, as netlist text."""
+def cut_copy(text, cell=CELL):
+    """The subcircuit rgc_source_loop, cut and renamed as the module says, from `cell` (rgc_source or one of its
+    size variants), as netlist text."""
     devices = {name: (model, gate, {source, drain}) for name, (model, gate, source, drain) in DEVICES.items()}
-    return cut(text, CELL, COPY, devices, CUTS, EXTRA_PORTS)
+    return cut(text, cell, COPY, devices, CUTS, EXTRA_PORTS)
 
 
 def run(deck, folder, netlist, header, copy=None, data=("loop.dat",)):
@@ -164,8 +166,20 @@ def command(argv, program, copy, data, figures, error=LoopError):
     return 0
 
 
+VARIANTS = (CELL, "rgc_source_dummy")
+
+
 def main(argv=None):
-    return command(sys.argv[1:] if argv is None else argv, "loop", cut_copy, ("loop.dat",), measure.rgc_op)
+    argv = list(sys.argv[1:] if argv is None else argv)
+    cell = CELL
+    if "--cell" in argv:
+        place = argv.index("--cell")
+        if place + 1 >= len(argv) or argv[place + 1] not in VARIANTS:
+            print(f"loop: --cell takes one of {', '.join(VARIANTS)}", file=sys.stderr)
+            return 2
+        cell = argv[place + 1]
+        del argv[place:place + 2]
+    return command(argv, "loop", lambda text: cut_copy(text, cell), ("loop.dat",), measure.rgc_op)
 
 
 if __name__ == "__main__":

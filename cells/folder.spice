@@ -4,6 +4,10 @@
 * string
 XS VREFP VREFN T1 T2 T3 VSS resistor_string
 
+* MOS decoupling of the taps that the pairs read
+XCT1 VSS T1 VSS VSS sg13_lv_nmos w=0.2u l=5u ng=1 m=1
+XCT3 VSS T3 VSS VSS sg13_lv_nmos w=0.2u l=5u ng=1 m=1
+
 * pairs; the VIN-side drain of the even pair goes to FN, that of the odd pair to FP
 XP0 FN FP VIN T1 TAIL0 VSS source_pair
 XP1 FP FN VIN T3 TAIL1 VSS source_pair
@@ -11,7 +15,7 @@ XP1 FP FN VIN T3 TAIL1 VSS source_pair
 * tails, and the dummy source that sinks one tail current from FP
 XT0 TAIL0 VX TB VDD VSS rgc_source
 XT1 TAIL1 VX TB VDD VSS rgc_source
-XTD FP VX TB VDD VSS rgc_source
+XTD FP VX TB VDD VSS rgc_source_dummy
 
 * folding-node sources, common-gate readout and loads
 XMBP FP VBP VDD VDD sg13_lv_pmos w=80u l=0.6u ng=8 m=1

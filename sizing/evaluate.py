@@ -1,0 +1,197 @@
+"""One trial: the folder at one point, simulated by batch ngspice at every corner.
+
+Each ngspice run is held to one thread and works in its own folder under the trial's folder.
+"""
+
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from autra import measure
+from autra.build import build
+
+from . import design, sensitivity
+
+ROOT = design.ROOT
+LIMITS = ROOT / "signoff" / "folder.limits.toml"
+HOT = ["slow_hot", "fast_hot", "fast_slow_hot"]
+ROUT = ["fast_hot", "fast_slow_hot"]
+MISMATCH_SEED = 7
+CELL_ORDER = ["resistor_string", "source_pair", "rgc_source", "rgc_source_dummy", "folder"]
+PROBLEM = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                     r"unable to open|undefined|could not find|measure .* failed", re.I | re.M)
+
+
+class TrialError(RuntimeError):
+    pass
+
+
+def corners():
+    """{name: (process, temp, res, cap)} from the specification's table."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: (corner["process"], corner["temp"], corner.get("res", "typ"), corner.get("cap", "typ"))
+            for corner in table["corner"]}
+
+
+def header(corner, trial, mismatch=False, seed=1):
+    process, temp, res, cap = corners()[corner]
+    models = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not models.is_dir():
+        raise TrialError(f"no kit models under {models}; PDK_ROOT must hold ihp-sg13g2")
+    suffix = "_mismatch" if mismatch else ""
+    return "\n".join([f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}", f".lib {models}/cornerRES.lib res_{res}{suffix}",
+                      f".lib {models}/cornerCAP.lib cap_{cap}{suffix}", f".option seed={seed}", f".temp {temp}",
+                      ".param vdd=1.2", f".include {Path(trial).resolve() / 'references.spice'}"])
+
+
+def spiceinit():
+    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise TrialError(f"no {path}")
+    return path.read_text() + "\nset num_threads=1\n"
+
+
+def write(folder, point, wiring=True):
+    """The trial's cells (the folder with the estimated wiring) and references in `folder`."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = design.schematics(point)
+    if wiring:
+        texts["folder"] = design.wired(texts["folder"])
+    (folder / "cells.spice").write_text("".join(texts[cell] for cell in CELL_ORDER))
+    (folder / "references.spice").write_text(design.references(point))
+    return texts
+
+
+def bench(name):
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    return lines[0], lines[1:]
+
+
+def ngspice(folder, name, text):
+    """Run one deck in its own folder and return what ngspice printed; any error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{name}.sp").write_text(text)
+    for stale in folder.glob("*.dat"):
+        stale.unlink()
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=1800)
+    except FileNotFoundError:
+        raise TrialError("ngspice is not on the path") from None
+    except subprocess.TimeoutExpired:
+        raise TrialError(f"{folder / name}.sp ran past 30 minutes") from None
+    output = done.stdout + done.stderr
+    (folder / f"{name}.out").write_text(output)
+    problem = PROBLEM.search(output)
+    if done.returncode or problem:
+        raise TrialError(f"ngspice failed on {folder / name}.sp: {problem.group(0).strip() if problem else done.returncode}")
+    return output
+
+
+def _deck(name, corner, trial):
+    title, body = bench(name)
+    return "\n".join([title, header(corner, trial), f".include {Path(trial).resolve() / 'cells.spice'}", *body]) + "\n"
+
+
+def run_corner(trial, corner):
+    """dc and ac figures, and the crossing sigma from sensitivities, at one corner."""
+    trial = Path(trial)
+    place = trial / corner
+    figures = {}
+    try:
+        ngspice(place / "dc", "dc", _deck("dc", corner, trial))
+        figures |= {f"dc.{key}": value for key, value in measure.COMMANDS["dc"](place / "dc").items()}
+        if figures["dc.crossings"] != 2:
+            return figures
+        ngspice(place / "ac", "ac", _deck("ac", corner, trial))
+        figures |= {f"ac.{key}": value for key, value in measure.COMMANDS["ac"](place / "ac").items()}
+    except measure.MeasureError as error:
+        raise TrialError(f"{corner}: {error}") from None
+    return figures | estimate(trial, corner)
+
+
+def estimate(trial, corner):
+    """Crossing sigma at each crossing, from the sensitivity run and the devices' own Monte Carlo."""
+    trial = Path(trial)
+    place = trial / corner
+    try:
+        flat = sensitivity.flatten((trial / "cells.spice").read_text())
+        lines, devices = sensitivity.instrument(flat)
+        title, body = bench("dc")
+        sources = [line for line in body[:next(i for i, line in enumerate(body) if line.strip().lower() == ".control")]
+                   if not line.upper().startswith("XDUT")]
+        crossings = [crossing for crossing in (read_crossings(place / "dc"))]
+        output = ngspice(place / "sens", "sens", sensitivity.deck(
+            "* sensitivity of the crossings to each matched device", header(corner, trial), sources, lines, devices,
+            crossings))
+        shift, points = sensitivity.shifts(measure.read_wrdata(place / "sens" / "steps.dat"), output, devices)
+        output = ngspice(place / "copies", "copies", sensitivity.copies_deck(
+            "* matched devices alone on the mismatch models", header(corner, trial, True, MISMATCH_SEED), devices, points))
+        sigma = sensitivity.device_sigmas(output, devices)
+    except (sensitivity.SensitivityError, measure.MeasureError) as error:
+        raise TrialError(f"{corner}: {error}") from None
+    total, terms = sensitivity.crossing_sigmas(shift, sigma)
+    groups = sensitivity.group_sigmas(terms)
+    figures = {"sigma.t1_mv": total[0], "sigma.t3_mv": total[1]}
+    for group, values in groups.items():
+        figures[f"group.{group}_mv"] = max(values)
+    return figures
+
+
+def read_crossings(folder):
+    """The two crossings of the dc bench's sweep in `folder`, in V."""
+    (names, rows), = measure.read_wrdata(Path(folder) / "dc.dat")
+    column = {name: index for index, name in enumerate(names)}
+    inputs = [row[0] for row in rows]
+    found = measure.zero_crossings(inputs, [row[column["v(outp)"]] - row[column["v(outn)"]] for row in rows])
+    if len(found) != 2:
+        raise TrialError(f"{folder}: {len(found)} crossings, expected 2")
+    return found
+
+
+def run_settle(trial, corner):
+    place = Path(trial) / corner / "settle"
+    ngspice(place, "settle", _deck("settle", corner, trial))
+    try:
+        return {f"settle.{key}": value for key, value in measure.COMMANDS["settle"](place).items()}
+    except measure.MeasureError as error:
+        raise TrialError(f"{corner}: settle: {error}") from None
+
+
+def run_rout(trial, corner):
+    place = Path(trial) / corner / "rout"
+    ngspice(place, "rout", _deck("rout", corner, trial))
+    try:
+        return {f"rout.{key}": value for key, value in measure.COMMANDS["rout"](place).items()}
+    except measure.MeasureError as error:
+        raise TrialError(f"{corner}: rout: {error}") from None
+
+
+def run_sample(trial, corner, seed):
+    """The dc figures of one mismatch sample of the whole folder."""
+    place = Path(trial) / corner / f"sample_{seed}"
+    title, body = bench("dc")
+    text = "\n".join([title, header(corner, trial, True, seed), f".include {Path(trial).resolve() / 'cells.spice'}", *body]) + "\n"
+    ngspice(place, "dc", text)
+    try:
+        return measure.COMMANDS["dc"](place)
+    except measure.MeasureError as error:
+        raise TrialError(f"{corner} sample {seed}: {error}") from None
+
+
+def monte_carlo(trial, corner, samples=30, jobs=None):
+    """Each crossing's signed error over `samples` fixed-seed mismatch samples: {figure: [values]}."""
+    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
+        runs = list(pool.map(lambda seed: run_sample(trial, corner, seed), range(1, samples + 1)))
+    return {figure: [run[figure.split(".", 1)[1]] for run in runs] for figure in
+            ("dc.crossing_error_t1_mv", "dc.crossing_error_t3_mv")}

@@ -1,0 +1,106 @@
+"""The study's trials, its best point and frontier, and the chosen sizes written into the schematics."""
+
+import os
+import re
+from pathlib import Path
+
+import optuna
+
+from . import design, study
+
+FRONTIER = (3.6, 4.0, 4.5)
+SIZES_LINE = "* sizes: sizing study"
+
+
+class ReportError(ValueError):
+    pass
+
+
+def load(out, storage_url, name):
+    try:
+        return optuna.load_study(study_name=name, storage=study.storage(storage_url, Path(out)))
+    except KeyError:
+        raise ReportError(f"no study named {name}") from None
+
+
+def names(out, storage_url):
+    return [summary.study_name for summary in optuna.get_all_study_summaries(study.storage(storage_url, Path(out)))]
+
+
+def trial_table(result):
+    """One row for each trial: number, state, score, headline figures and the worst row."""
+    table = []
+    for trial in result.trials:
+        row = {"study": result.study_name, "trial": trial.number, "state": trial.state.name, "score": trial.value}
+        row |= trial.user_attrs.get("headline", {})
+        row["worst"] = trial.user_attrs.get("worst")
+        row["others"] = trial.user_attrs.get("others")
+        table.append(row)
+    return table
+
+
+def frontier(table, levels=FRONTIER):
+    """For each crossing-error level, the trial with the highest lowest bandwidth among those within it whose
+    other rows all hold."""
+    found = {}
+    for level in levels:
+        within = [row for row in table if row["state"] == "COMPLETE" and row.get("crossing_mv") is not None
+                  and row["crossing_mv"] <= level and (row.get("others") or -1) >= 0
+                  and row.get("bandwidth_mhz") is not None]
+        found[str(level)] = max(within, key=lambda row: row["bandwidth_mhz"]) if within else None
+    return found
+
+
+def summary(out, storage_url, chosen=None):
+    table = []
+    for name in chosen or names(out, storage_url):
+        table += trial_table(load(out, storage_url, name))
+    complete = [row for row in table if row["state"] == "COMPLETE"]
+    if not complete:
+        raise ReportError("no completed trial")
+    best = max(complete, key=lambda row: row["score"])
+    return {"trials": len(table), "complete": len(complete), "failed": len(table) - len(complete),
+            "best": best, "frontier": frontier(table), "table": table}
+
+
+def chosen_point(result, number=None):
+    complete = [trial for trial in result.trials if trial.state == optuna.trial.TrialState.COMPLETE]
+    if not complete:
+        raise ReportError(f"study {result.study_name} has no completed trial")
+    if number is None:
+        return max(complete, key=lambda trial: trial.value)
+    for trial in complete:
+        if trial.number == number:
+            return trial
+    raise ReportError(f"study {result.study_name} has no completed trial {number}")
+
+
+def named(text, line):
+    """The text with its sizes line, after the title, set to `line`."""
+    lines = [old for old in text.splitlines() if not old.startswith(SIZES_LINE)]
+    return "\n".join([lines[0], line, *lines[1:]]) + "\n"
+
+
+def write_chosen(out, storage_url, name, number=None, cells_dir=None, references=None):
+    """Write the trial's sizes into the size fields of every cell and its references; all files or none."""
+    result = load(out, storage_url, name)
+    trial = chosen_point(result, number)
+    point = {lever.name: trial.params[lever.name] for lever in design.LEVERS if lever.name in trial.params}
+    cells_dir = Path(cells_dir or design.ROOT / "cells")
+    references = Path(references or design.ROOT / design.REFERENCES)
+    line = (f"{SIZES_LINE} {name}, trial {trial.number} of {len(result.trials)} "
+            f"(seed {result.user_attrs.get('seed')}, ranges {result.user_attrs.get('ranges')})")
+    texts = {cells_dir / f"{cell}.spice": named(text, line) for cell, text in design.schematics(point, cells_dir).items()}
+    texts[references] = named(design.set_references(references.read_text(), point["vrefn"], design.vrefp(point)), line)
+    temporary = {}
+    try:
+        for path, text in texts.items():
+            temporary[path] = path.with_name(path.name + ".new")
+            temporary[path].write_text(text)
+        for path, new in temporary.items():
+            os.replace(new, path)
+    finally:
+        for new in temporary.values():
+            if new.exists():
+                new.unlink()
+    return list(texts)
