@@ -1,7 +1,8 @@
 """Sizing study of the folding amplifier.
 
     python3 -m sizing run --trials N --seed S [--ranges plan] [--storage URL] [--corners a,b] [--jobs J]
-    python3 -m sizing report [--study NAME ...]     the trials, the best point and the frontier, as JSON
+    python3 -m sizing report [--study NAME ...] [--csv PATH]
+                                                    the trials, the best point and the frontier, as JSON
     python3 -m sizing write --study NAME [--trial K] the chosen sizes into the schematics' size fields
     python3 -m sizing wired OUT                      cells/folder.spice with the estimated wiring, for signoff -D
 """
@@ -32,6 +33,7 @@ def main(argv=None):
 
     summary = commands.add_parser("report")
     summary.add_argument("--study", action="append")
+    summary.add_argument("--csv", type=Path, help="also write every trial as CSV")
 
     write = commands.add_parser("write")
     write.add_argument("--study", required=True)
@@ -53,7 +55,10 @@ def main(argv=None):
                                args.ranges, not args.no_first)
             print(json.dumps(report.trial_table(result)[-args.trials:], indent=1))
         elif args.command == "report":
-            print(json.dumps(report.summary(args.out, args.storage, args.study), indent=1))
+            found = report.summary(args.out, args.storage, args.study)
+            if args.csv:
+                args.csv.write_text(report.table_csv(found["table"]))
+            print(json.dumps({key: value for key, value in found.items() if key != "table"}, indent=1))
         elif args.command == "write":
             for path in report.write_chosen(args.out, args.storage, args.study, args.trial):
                 print(f"wrote {path}")

@@ -65,8 +65,8 @@ LEVERS = [
     Lever("m1_finger_um", 8.0, 14.0, 0.1),
     Lever("dummy_ratio", 0.985, 1.0, 0.001),
     Lever("replica_l_um", 20.0, 40.0, 0.5),
-    Lever("vrefn", 0.58, 0.70, 0.005),
-    Lever("span", 0.5, 0.6, 0.005),
+    Lever("vrefn", 0.56, 0.66, 0.005),
+    Lever("span", 0.5, 0.56, 0.005),
     Lever("tap_cap_um2", 1.0, 250.0, log=True),
     Lever("booster_fingers", 2, 8, 1, integer=True),
     Lever("booster_finger_um", 2.0, 8.0, 0.25),
@@ -110,8 +110,8 @@ def check(point):
         raise DesignError(f"the point lacks {', '.join(missing) or 'nothing'} and has unknown {', '.join(unknown) or 'nothing'}")
     for name, value in point.items():
         LEVER[name].check(value)
-    if point["vrefn"] + point["span"] > 1.2:
-        raise DesignError(f"VREFP = {point['vrefn'] + point['span']:.3f} V lies above VDD")
+    if vrefp(point) > 1.2:
+        raise DesignError(f"VREFP = {vrefp(point):.3f} V lies above VDD")
 
 
 def on_grid(value):

@@ -60,13 +60,26 @@ def spiceinit():
 
 def write(folder, point, wiring=True):
     """The trial's cells (the folder with the estimated wiring) and references in `folder`."""
+    texts = design.schematics(point)
+    write_texts(folder, dict(texts, folder=design.wired(texts["folder"])) if wiring else texts, design.references(point))
+    return texts
+
+
+def write_texts(folder, texts, references):
+    """Cells and references for the runs in `folder`, from their texts."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    texts = design.schematics(point)
-    if wiring:
-        texts["folder"] = design.wired(texts["folder"])
+    missing = [cell for cell in CELL_ORDER if cell not in texts]
+    if missing:
+        raise TrialError(f"no schematic of {', '.join(missing)}")
     (folder / "cells.spice").write_text("".join(texts[cell] for cell in CELL_ORDER))
-    (folder / "references.spice").write_text(design.references(point))
+    (folder / "references.spice").write_text(references)
+
+
+def committed(folder):
+    """The committed cells and references, without wiring, for the runs in `folder`."""
+    texts = {cell: (ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELL_ORDER}
+    write_texts(folder, texts, (ROOT / design.REFERENCES).read_text())
     return texts
 
 
@@ -195,3 +208,52 @@ def monte_carlo(trial, corner, samples=30, jobs=None):
         runs = list(pool.map(lambda seed: run_sample(trial, corner, seed), range(1, samples + 1)))
     return {figure: [run[figure.split(".", 1)[1]] for run in runs] for figure in
             ("dc.crossing_error_t1_mv", "dc.crossing_error_t3_mv")}
+
+
+NODE_FREQUENCIES = (1e6, 50e6)
+HOLD_FARADS = 1.0
+
+
+def admittance(block, net="fp", frequencies=NODE_FREQUENCIES):
+    """(conductance in mS at the first frequency, capacitance in fF at the second) of a node driven by a 1 A
+    ac current, from one ac run of the node voltage that wrdata wrote."""
+    names, rows = block
+    if names.count(f"v({net})") != 2:
+        raise TrialError(f"no complex v({net}) in the ac run")
+    column = names.index(f"v({net})")
+    found = []
+    for frequency in frequencies:
+        row = min(rows, key=lambda row: abs(math.log(row[0] / frequency)))
+        if abs(math.log(row[0] / frequency)) > 0.01:
+            raise TrialError(f"the ac run has no point at {frequency:g} Hz")
+        voltage = complex(row[column], row[column + 1])
+        if voltage == 0:
+            raise TrialError(f"v({net}) is 0 at {frequency:g} Hz")
+        found.append((row[0], 1 / voltage))
+    (_, low), (high_frequency, high) = found
+    return low.real * 1e3, high.imag / (2 * math.pi * high_frequency) * 1e15
+
+
+def fold_node(trial, corner):
+    """What FP presents at the first crossing: its capacitance and conductance with the gates of MC held at ac
+    ground by 1 F each (MC alone reads FP), and its conductance with the regulation working."""
+    trial = Path(trial)
+    place = trial / corner / "fold_node"
+    first = read_crossings(trial / corner / "dc")[0]
+    title, body = bench("dc")
+    sources = [line for line in body[:next(i for i, line in enumerate(body) if line.strip().lower() == ".control")]
+               if not line.upper().startswith(("XDUT", "VIN"))]
+    flat = sensitivity.flatten((trial / "cells.spice").read_text())
+    text = "\n".join(["* admittance of the folding node FP at the first crossing", header(corner, trial), *sources,
+                      f"VIN VIN 0 {first:.9g}", "IFP 0 FP dc 0 ac 1", f"CHOLDP GP VDD {HOLD_FARADS}",
+                      f"CHOLDN GN VDD {HOLD_FARADS}", *flat, ".control", "set wr_vecnames", "set wr_singlescale",
+                      "set appendwrite", "ac dec 50 1e5 1e10", "wrdata node.dat v(fp)", "alter CHOLDP = 1e-21",
+                      "alter CHOLDN = 1e-21", "ac dec 50 1e5 1e10", "wrdata node.dat v(fp)", ".endc", ".end"]) + "\n"
+    ngspice(place, "node", text)
+    blocks = measure.read_wrdata(place / "node.dat")
+    if len(blocks) != 2:
+        raise TrialError(f"{len(blocks)} ac runs at FP, expected 2")
+    conductance, capacitance = admittance(blocks[0])
+    regulated, _ = admittance(blocks[1])
+    return {"node.fp_capacitance_ff": capacitance, "node.fp_conductance_ms": conductance,
+            "node.fp_regulated_conductance_ms": regulated}

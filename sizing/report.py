@@ -1,7 +1,8 @@
 """The study's trials, its best point and frontier, and the chosen sizes written into the schematics."""
 
+import csv
+import io
 import os
-import re
 from pathlib import Path
 
 import optuna
@@ -61,6 +62,24 @@ def summary(out, storage_url, chosen=None):
     best = max(complete, key=lambda row: row["score"])
     return {"trials": len(table), "complete": len(complete), "failed": len(table) - len(complete),
             "best": best, "frontier": frontier(table), "table": table}
+
+
+COLUMNS = ["study", "trial", "state", "score", "crossing_mv", "bandwidth_mhz", "supply_ma", "area_um2", "worst_row",
+           "worst_corner", "others"]
+
+
+def table_csv(table):
+    """The trials as CSV, one line a trial, figures rounded for the record."""
+    out = io.StringIO()
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(COLUMNS)
+    for row in table:
+        worst = row.get("worst") or {}
+        values = dict(row, worst_row=worst.get("row"), worst_corner=worst.get("corner"))
+        writer.writerow(["" if values.get(column) is None else
+                         f"{values[column]:.4g}" if isinstance(values[column], float) else values[column]
+                         for column in COLUMNS])
+    return out.getvalue()
 
 
 def chosen_point(result, number=None):

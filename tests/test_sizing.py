@@ -44,7 +44,7 @@ def test_the_dummy_is_narrower_by_its_ratio():
     ({"mb_ua": 630}, "mb_ua = 630 lies outside"),
     ({"mb_ua": 370}, "mb_ua = 370 lies outside"),
     ({"span": 0.495}, "span = 0.495 lies outside"),
-    ({"vrefn": 0.7, "span": 0.505}, "lies above VDD"),
+    ({"vrefn": 0.66, "span": 0.545}, "lies above VDD"),
     ({"load_l_um": float("nan")}, "not a number"),
     ({"nokit": 1}, "unknown nokit"),
 ])
@@ -55,7 +55,7 @@ def test_an_illegal_point_is_refused(change, words):
 
 def test_spacing_just_at_the_limit_is_taken():
     design.check(dict(design.FIRST, vrefn=0.6, span=0.5))
-    design.check(dict(design.FIRST, vrefn=0.6, span=0.6))
+    design.check(dict(design.FIRST, vrefn=0.64, span=0.56))
 
 
 def test_a_missing_lever_or_instance_is_named():
@@ -234,3 +234,33 @@ def test_crossing_sigma_is_the_root_sum_of_squares():
 def test_sizes_line_follows_the_title():
     text = report.named("* title\n* sizes: sizing study old\n.subckt a\n.ends\n", "* sizes: sizing study new")
     assert text.splitlines()[:3] == ["* title", "* sizes: sizing study new", ".subckt a"]
+
+
+def test_admittance_against_a_hand_rc():
+    # 2 mS in parallel with 500 fF driven by 1 A: v = 1 / (G + j w C)
+    from sizing import evaluate
+
+    rows = []
+    for frequency in (1e5, 1e6, 1e7, 5e7, 1e8):
+        voltage = 1 / complex(2e-3, 2 * math.pi * frequency * 500e-15)
+        rows.append([frequency, voltage.real, voltage.imag])
+    conductance, capacitance = evaluate.admittance((["frequency", "v(fp)", "v(fp)"], rows))
+    assert conductance == pytest.approx(2.0) and capacitance == pytest.approx(500.0)
+    with pytest.raises(evaluate.TrialError, match="no point at"):
+        evaluate.admittance((["frequency", "v(fp)", "v(fp)"], rows[:3]))
+    with pytest.raises(evaluate.TrialError, match="no complex v\\(fp\\)"):
+        evaluate.admittance((["frequency", "v(fp)"], [row[:2] for row in rows]))
+
+
+def test_the_journal_is_the_default_and_an_rdb_url_is_taken(tmp_path):
+    import optuna
+
+    from sizing import study
+
+    journal = study.storage(None, tmp_path)
+    optuna.create_study(study_name="journal", storage=journal)
+    assert (tmp_path / "journal.log").is_file()
+    url = f"sqlite:///{tmp_path / 'study.db'}"
+    assert study.storage(url, tmp_path) == url
+    optuna.create_study(study_name="rdb", storage=url)
+    assert optuna.get_all_study_summaries(url)[0].study_name == "rdb"

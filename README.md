@@ -11,13 +11,23 @@ Autra is a library of analog layout primitives for the IHP SG13G2 1.2 V devices.
 | resistor_string | `autra/resistor_string.py` | equal rppd segments in one row with a dummy at each end, inside a p+ ring |
 | rgc_source | `autra/rgc_source.py` | regulated-cascode tail current source with a folded-cascode error amplifier, on shared-diffusion rows, in p+ and n+ rings |
 
+The folder's dummy source, `rgc_source_dummy`, is a size variant of rgc_source drawn by the same generator, with the fingers of M1 narrower so that it cancels the far pair's residue on FP. Its tail benches are written from those of rgc_source by `python3 benches/make_dummy_decks.py`.
+
 Both MOS primitives are laid out by the row code in `autra/rows.py`, which turns the fingers of each row so that neighbours share their source and drain strips.
 
 The benches in `benches/` are plain ngspice decks that `signoff` runs over the corners of the specification. Figures that one `.meas` line cannot give are computed by `autra/measure.py` from the data a deck writes. The rgc_op deck runs on a copy of rgc_source whose loop is cut at the gate of M2, which `python3 -m autra.loop` makes from the netlist under test, schematic or extracted. In the same way, the readout deck runs on a copy of the folder whose booster and servo loops are cut, made by `python3 -m autra.readout`. `python3 -m autra.unregulated OUT` writes the folder without its readout regulation at the same sizes, which `signoff sim` takes with `-D folder_schematic=OUT`. The documents in `doc/` describe the primitives, the design review and the run times.
 
-Device sizes live only in the hand-written schematics in `cells/`. The layout generator of a signed-off cell reads its sizes from `cells/CELL.spice`:
+Device sizes live only in the hand-written schematics in `cells/`, and the references VREFN and VREFP in `benches/references.spice`. The layout generator of a signed-off cell reads its sizes from `cells/CELL.spice`:
 
     python3 -m autra.build source_pair build/gds/source_pair.gds
+
+## Sizing study
+
+`sizing/` sizes the folding amplifier with Optuna (TPE sampler, fixed seed, fixed trial count) driving batch ngspice, one thread a run. Each trial writes the schematics with its sizes and the plan's estimated wiring into its own folder under `build/sizing/trials/`, runs the dc and ac benches at the seven corners, the settle bench at the hot corners and, when M1 moves, the rout bench at fast_hot and fast_slow_hot. It estimates each crossing's sigma from one source on every matched device and scores the worst normalised margin over the rows of `signoff/folder.limits.toml` and `signoff/folder.toml` and the area. The study runs from a clean clone with
+
+    python3 -m pip install . && python3 -m sizing run --trials 80 --seed 1 --ranges plan
+
+Optuna's journal goes to `build/sizing/journal.log`; `--storage URL` takes an RDB URL of an existing database server instead. `python3 -m sizing report --csv doc/sizing_trials.csv` lists the trials, the best point and the frontier, `python3 doc/plot_trials.py doc/sizing_trials.csv doc/sizing_trials.png` plots them (it needs `pip install .[plot]`), and `python3 -m sizing write --study NAME` writes a trial's sizes into the size fields of the schematics, naming the study in each. The study, its attempts and its results are described in `doc/sizing.rst`.
 
 ## Requirements
 
