@@ -67,7 +67,7 @@ def main(argv=None):
             args.output.parent.mkdir(parents=True, exist_ok=True)
             args.output.write_text(text)
             print(f"wrote {args.output}")
-    except (design.DesignError, report.ReportError) as error:
+    except (design.DesignError, report.ReportError, OSError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
     return 0

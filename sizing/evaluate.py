@@ -147,7 +147,13 @@ def estimate(trial, corner):
         output = ngspice(place / "sens", "sens", sensitivity.deck(
             "* sensitivity of the crossings to each matched device", header(corner, trial), sources, lines, devices,
             crossings))
-        shift, points = sensitivity.shifts(measure.read_wrdata(place / "sens" / "steps.dat"), output, devices)
+        try:
+            shift, points = sensitivity.shifts(measure.read_wrdata(place / "sens" / "steps.dat"), output, devices)
+        except sensitivity.NoGain:
+            # a crossing without gain cannot be placed, so it counts as the whole range, as in the dc bench
+            (_, rows), = measure.read_wrdata(place / "dc" / "dc.dat")
+            span = (rows[-1][0] - rows[0][0]) * 1e3
+            return {"sigma.t1_mv": span, "sigma.t3_mv": span}
         output = ngspice(place / "copies", "copies", sensitivity.copies_deck(
             "* matched devices alone on the mismatch models", header(corner, trial, True, MISMATCH_SEED), devices, points))
         sigma = sensitivity.device_sigmas(output, devices)

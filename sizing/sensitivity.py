@@ -36,6 +36,10 @@ class SensitivityError(ValueError):
     pass
 
 
+class NoGain(SensitivityError):
+    """The output does not move with VIN at a crossing, so the crossing has no sensitivity to find."""
+
+
 def _joined(text):
     lines = []
     for line in text.splitlines():
@@ -222,7 +226,7 @@ def shifts(blocks, output, devices):
         base = difference[0]
         gain = (difference[1] - base) / SLOPE_STEP
         if gain == 0:
-            raise SensitivityError("no gain at a crossing")
+            raise NoGain("no gain at a crossing")
         for index, device in enumerate(devices):
             found[device].append(-(difference[index + 2] - base) / gain * 1e3)
     return found, points

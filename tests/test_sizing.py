@@ -264,3 +264,55 @@ def test_the_journal_is_the_default_and_an_rdb_url_is_taken(tmp_path):
     assert study.storage(url, tmp_path) == url
     optuna.create_study(study_name="rdb", storage=url)
     assert optuna.get_all_study_summaries(url)[0].study_name == "rdb"
+
+
+def _study_with(tmp_path, point):
+    import optuna
+
+    from sizing import study
+
+    result = optuna.create_study(study_name="chosen", storage=study.storage(None, tmp_path), direction="maximize")
+    result.set_user_attr("seed", 9)
+    result.set_user_attr("ranges", "plan")
+    distributions = {lever.name: optuna.distributions.FloatDistribution(lever.low, lever.high) for lever in design.LEVERS}
+    result.add_trial(optuna.trial.create_trial(params=point, distributions=distributions, value=0.05))
+    return result
+
+
+def test_write_puts_the_chosen_sizes_into_the_schematics(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for cell in design.CELLS:
+        (cells / f"{cell}.spice").write_text((ROOT / "cells" / f"{cell}.spice").read_text())
+    references = tmp_path / "references.spice"
+    references.write_text((ROOT / design.REFERENCES).read_text())
+    point = dict(design.FIRST, mb_l_um=0.9, vrefn=0.62)
+    _study_with(tmp_path, point)
+
+    written = report.write_chosen(tmp_path, None, "chosen", cells_dir=cells, references=references)
+    assert len(written) == len(design.CELLS) + 1
+    folder = (cells / "folder.spice").read_text()
+    assert folder.splitlines()[1] == "* sizes: sizing study chosen, trial 0 of 1 (seed 9, ranges plan)"
+    assert "XMBP FP VBP VDD VDD sg13_lv_pmos w=80u l=0.9u ng=8 m=1" in folder
+    assert ".param vrefn=0.62 vrefp=1.16" in references.read_text()
+
+
+def test_write_leaves_everything_when_a_schematic_is_missing(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for cell in design.CELLS[:-1]:
+        (cells / f"{cell}.spice").write_text((ROOT / "cells" / f"{cell}.spice").read_text())
+    references = tmp_path / "references.spice"
+    references.write_text((ROOT / design.REFERENCES).read_text())
+    _study_with(tmp_path, dict(design.FIRST, mb_l_um=0.9))
+    before = {path: path.read_text() for path in [*cells.iterdir(), references]}
+    with pytest.raises(FileNotFoundError):
+        report.write_chosen(tmp_path, None, "chosen", cells_dir=cells, references=references)
+    assert {path: path.read_text() for path in [*cells.iterdir(), references]} == before
+    with pytest.raises(report.ReportError, match="no study named other"):
+        report.write_chosen(tmp_path, None, "other", cells_dir=cells, references=references)
+
+
+def test_a_crossing_without_gain_is_named():
+    with pytest.raises(sensitivity.NoGain):
+        sensitivity.shifts(_blocks([[0.0, 0.0, 4e-3], [0.0, -1e-3, 4e-3]]), OUTPUT, {"XA": None})
