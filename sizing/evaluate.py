@@ -157,11 +157,12 @@ def estimate(trial, corner):
         output = ngspice(place / "copies", "copies", sensitivity.copies_deck(
             "* matched devices alone on the mismatch models", header(corner, trial, True, MISMATCH_SEED), devices, points))
         sigma = sensitivity.device_sigmas(output, devices)
+        readout, shift_ua = sensitivity.regulation(points)
     except (sensitivity.SensitivityError, measure.MeasureError) as error:
         raise TrialError(f"{corner}: {error}") from None
     total, terms = sensitivity.crossing_sigmas(shift, sigma)
     groups = sensitivity.group_sigmas(terms)
-    figures = {"sigma.t1_mv": total[0], "sigma.t3_mv": total[1]}
+    figures = {"sigma.t1_mv": total[0], "sigma.t3_mv": total[1], "readout.readout_ua": readout, "readout.shift_ua": shift_ua}
     for group, values in groups.items():
         figures[f"group.{group}_mv"] = max(values)
     return figures

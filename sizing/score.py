@@ -20,6 +20,9 @@ SIGNED = {"dc.crossing_error_t1_mv": "sigma.t1_mv", "dc.crossing_error_t3_mv": "
 ABSOLUTE = "dc.crossing_error_mv"
 AREA = "folder.area_um2"
 
+# benches of which the trials give only some figures (the readout's currents from the sensitivity run)
+PARTIAL = ("readout",)
+
 
 class ScoreError(ValueError):
     pass
@@ -114,7 +117,8 @@ def score(results, area, table=None):
             judgements.append((margin(area, row.low, row.high), row.name, "", area))
             continue
         bench = row.figure.split(".")[0]
-        ran = [corner for corner in row.corners if corner in results and _ran(results[corner], bench)]
+        ran = [corner for corner in row.corners if corner in results and
+               (row.figure in results[corner] if bench in PARTIAL else _ran(results[corner], bench))]
         if not ran:
             unjudged.append(row.name)
             continue

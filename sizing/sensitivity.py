@@ -26,6 +26,10 @@ GROUPS = {
     "string": RESISTORS[4:],
 }
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# the NMOS sinks that carry all of the readout regulation's current, and the two shift sinks among them
+REGULATION = ["XMBSP", "XMBSN", "XMSSP", "XMSSN", "XMST", "XMSD"]
+SHIFTS = ["XMSSP", "XMSSN"]
 GATE_STEP = 1e-3
 RESISTOR_STEP = 0.01
 SLOPE_STEP = 0.5e-3
@@ -159,8 +163,9 @@ def control(devices, crossings):
     slot node that steps VIN and every device in turn."""
     lines = [".control", "set noaskquit", "set wr_vecnames", "set wr_singlescale", "set appendwrite"]
     for index, crossing in enumerate(crossings, 1):
+        currents = " ".join(f"@n.{sink.lower()}.nsg13_lv_nmos[ids]" for sink in REGULATION)
         lines += [f"alter VIN dc = {crossing:.9g}", "op", f"echo begin operating point {index}", "print all",
-                  f"echo end operating point {index}", f"dc VSLOT 0 {len(devices) + 1} 1",
+                  f"print {currents}", f"echo end operating point {index}", f"dc VSLOT 0 {len(devices) + 1} 1",
                   "wrdata steps.dat v(outp) v(outn)"]
     return lines + [".endc"]
 
@@ -230,6 +235,22 @@ def shifts(blocks, output, devices):
         for index, device in enumerate(devices):
             found[device].append(-(difference[index + 2] - base) / gain * 1e3)
     return found, points
+
+
+def regulation(points):
+    """(current of the whole readout regulation in uA, the larger over the crossings; the least shift current in
+    uA) from the sinks' currents printed at each crossing."""
+    totals, shifts = [], []
+    for point in points:
+        currents = {}
+        for sink in REGULATION:
+            key = f"@n.{sink.lower()}.nsg13_lv_nmos[ids]"
+            if key not in point:
+                raise SensitivityError(f"no current of {sink} at a crossing")
+            currents[sink] = point[key] * 1e6
+        totals.append(sum(currents.values()))
+        shifts += [currents[sink] for sink in SHIFTS]
+    return max(totals), min(shifts)
 
 
 def _voltage(point, net):

@@ -316,3 +316,25 @@ def test_write_leaves_everything_when_a_schematic_is_missing(tmp_path):
 def test_a_crossing_without_gain_is_named():
     with pytest.raises(sensitivity.NoGain):
         sensitivity.shifts(_blocks([[0.0, 0.0, 4e-3], [0.0, -1e-3, 4e-3]]), OUTPUT, {"XA": None})
+
+
+def test_regulation_current_and_least_shift():
+    points = []
+    for scale in (1.0, 2.0):
+        point = {f"@n.{sink.lower()}.nsg13_lv_nmos[ids]": scale * 1e-6 for sink in sensitivity.REGULATION}
+        point["@n.xmssn.nsg13_lv_nmos[ids]"] = 0.5e-6 * scale
+        points.append(point)
+    total, shift = sensitivity.regulation(points)
+    assert total == pytest.approx(2 * 5.5) and shift == pytest.approx(0.5)
+    assert sensitivity.regulation(points[::-1]) == (total, shift)
+    del points[1]["@n.xmst.nsg13_lv_nmos[ids]"]
+    with pytest.raises(sensitivity.SensitivityError, match="no current of XMST"):
+        sensitivity.regulation(points)
+
+
+def test_a_partial_bench_is_judged_where_it_gave_its_figure():
+    table = [score.Row("readout_current", "readout.readout_ua", None, 60, ("typical", "fast_hot")),
+             score.Row("servo_phase_margin", "readout.servo_phase_margin_deg", 45, None, ("typical",))]
+    worst, judgements, unjudged = score.score({"typical": {"readout.readout_ua": 54.0}, "fast_hot": {}}, 0.0, table)
+    assert [judgement[2] for judgement in judgements] == ["typical"] and worst == pytest.approx(0.1)
+    assert unjudged == ["servo_phase_margin"]
