@@ -81,6 +81,9 @@ RANGES = {
              "booster_l_um": (0.13, 0.3), "m1_finger_um": (8.0, 12.0)},
     "matching": {"pair_fingers": (8, 20), "mb_fingers": (12, 32), "mb_l_um": (0.8, 3.0), "load_w_um": (3.0, 8.0),
                  "load_l_um": (12.0, 48.0), "booster_l_um": (0.2, 0.5), "m1_finger_um": (10.0, 14.0)},
+    "refine": {"pair_fingers": (8, 16), "pair_l_um": (0.5, 1.2), "mb_fingers": (12, 26), "mb_finger_um": (6.0, 11.0),
+               "mb_l_um": (0.8, 2.0), "load_w_um": (3.0, 8.0), "load_l_um": (12.0, 40.0), "booster_l_um": (0.2, 0.45),
+               "mc_l_um": (0.13, 0.3), "m1_finger_um": (9.5, 12.0), "booster_ua": (12, 30)},
 }
 
 

@@ -94,6 +94,40 @@ def chosen_point(result, number=None):
     raise ReportError(f"study {result.study_name} has no completed trial {number}")
 
 
+def check(out, storage_url, name, number, corners, samples=30, jobs=None):
+    """Each crossing's signed error, mean minus and plus 3 sigma over `samples` fixed-seed mismatch samples of the
+    whole folder (with the estimated wiring) at each corner, beside the trial's own estimate."""
+    import statistics
+
+    from . import evaluate
+
+    result = load(out, storage_url, name)
+    trial = chosen_point(result, number)
+    point = {lever.name: trial.params[lever.name] for lever in design.LEVERS}
+    folder = Path(out) / "checks" / f"{name}-{trial.number}"
+    evaluate.write(folder, point)
+    found = {}
+    for corner in corners:
+        runs = evaluate.monte_carlo(folder, corner, samples, jobs)
+        found[corner] = {}
+        for figure, values in runs.items():
+            mean, sigma = statistics.mean(values), statistics.stdev(values)
+            found[corner][figure] = {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+    worst = max(max(abs(entry["low"]), abs(entry["high"])) for corner in found.values() for entry in corner.values())
+    return {"study": name, "trial": trial.number, "samples": samples, "worst_mv": worst,
+            "headline": trial.user_attrs.get("headline"), "corners": found}
+
+
+def point_of(out, storage_url, name, number):
+    """The point of a completed trial, from 'STUDY' and 'TRIAL'."""
+    try:
+        number = int(number)
+    except ValueError:
+        raise ReportError(f"{number!r} is not a trial number") from None
+    trial = chosen_point(load(out, storage_url, name), number)
+    return {lever.name: trial.params[lever.name] for lever in design.LEVERS}
+
+
 def named(text, line):
     """The text with its sizes line, after the title, set to `line`."""
     lines = [old for old in text.splitlines() if not old.startswith(SIZES_LINE)]

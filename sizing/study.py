@@ -104,8 +104,9 @@ def storage(url, out):
 
 
 def run(trials, seed, out=DEFAULT_OUT, name=None, storage_url=None, corners=score.CORNERS, jobs=None, ranges="plan",
-        first=True):
-    """Run `trials` more trials of the study and return it. Trial 0 of a new study is the first sizing."""
+        first=True, starts=()):
+    """Run `trials` more trials of the study and return it. Trial 0 of a new study is the first sizing, unless
+    `first` is false; the points in `starts` follow it."""
     out = Path(out)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=STARTUP_TRIALS, multivariate=True)
@@ -117,6 +118,9 @@ def run(trials, seed, out=DEFAULT_OUT, name=None, storage_url=None, corners=scor
         study.set_user_attr("corners", list(corners))
         if first:
             study.enqueue_trial(design.FIRST)
+        for point in starts:
+            design.check(point)
+            study.enqueue_trial(point)
     elif study.user_attrs.get("ranges") != ranges:
         raise design.DesignError(f"study {study.study_name} searches the ranges {study.user_attrs.get('ranges')}, not {ranges}")
 
