@@ -41,27 +41,43 @@ def trial_table(result):
 
 
 def frontier(table, levels=FRONTIER):
-    """For each crossing-error level, the trial with the highest lowest bandwidth among those within it whose
-    other rows all hold."""
+    """For each crossing-error level, the trial with the highest lowest bandwidth among those within it, and the
+    same among those whose other rows all hold too (None where no trial qualifies)."""
     found = {}
     for level in levels:
         within = [row for row in table if row["state"] == "COMPLETE" and row.get("crossing_mv") is not None
-                  and row["crossing_mv"] <= level and (row.get("others") or -1) >= 0
-                  and row.get("bandwidth_mhz") is not None]
-        found[str(level)] = max(within, key=lambda row: row["bandwidth_mhz"]) if within else None
+                  and row["crossing_mv"] <= level and row.get("bandwidth_mhz") is not None]
+        holding = [row for row in within if (row.get("others") if row.get("others") is not None else -1) >= 0]
+        found[str(level)] = {
+            "any": max(within, key=lambda row: row["bandwidth_mhz"]) if within else None,
+            "others_hold": max(holding, key=lambda row: row["bandwidth_mhz"]) if holding else None,
+        }
     return found
+
+
+def times(result):
+    """Wall time of a study in s, from the start of its first trial to the end of its last, and its trial count."""
+    starts = [trial.datetime_start for trial in result.trials if trial.datetime_start]
+    ends = [trial.datetime_complete for trial in result.trials if trial.datetime_complete]
+    if not starts or not ends:
+        return None
+    return {"wall_s": (max(ends) - min(starts)).total_seconds(), "trials": len(result.trials),
+            "start": min(starts).isoformat(timespec="seconds"), "end": max(ends).isoformat(timespec="seconds")}
 
 
 def summary(out, storage_url, chosen=None):
     table = []
+    walls = {}
     for name in chosen or names(out, storage_url):
-        table += trial_table(load(out, storage_url, name))
+        result = load(out, storage_url, name)
+        table += trial_table(result)
+        walls[name] = times(result) | {"seed": result.user_attrs.get("seed"), "ranges": result.user_attrs.get("ranges")}
     complete = [row for row in table if row["state"] == "COMPLETE"]
     if not complete:
         raise ReportError("no completed trial")
     best = max(complete, key=lambda row: row["score"])
     return {"trials": len(table), "complete": len(complete), "failed": len(table) - len(complete),
-            "best": best, "frontier": frontier(table), "table": table}
+            "studies": walls, "best": best, "frontier": frontier(table), "table": table}
 
 
 COLUMNS = ["study", "trial", "state", "score", "crossing_mv", "bandwidth_mhz", "supply_ma", "area_um2", "worst_row",

@@ -7,7 +7,7 @@ from autra import measure
 
 from conftest import CASES, ROOT, run_ngspice
 
-CELLS = ["resistor_string", "source_pair", "rgc_source", "folder"]
+CELLS = ["resistor_string", "source_pair", "rgc_source", "rgc_source_dummy", "folder"]
 
 
 def simulate(folder, deck, bench):

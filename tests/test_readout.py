@@ -9,7 +9,7 @@ from autra import measure, readout
 from conftest import CASES, ROOT, kit_spiceinit, run_ngspice
 
 SCHEMATIC = ROOT / "cells" / "folder.spice"
-CELLS = ["resistor_string", "source_pair", "rgc_source", "folder"]
+CELLS = ["resistor_string", "source_pair", "rgc_source", "rgc_source_dummy", "folder"]
 
 
 def instances(text):
@@ -226,17 +226,21 @@ def sweep_of(folder, netlist_text):
     return [readout._crossing(*first, at) for at in (0.735, 1.005)]
 
 
-@pytest.mark.parametrize("line, change, figure, index", [
+@pytest.mark.parametrize("instance, scale, figure, index", [
     # 2 % more shift resistance on the FP side lifts FP alone
-    ("XRSP FP SP VSS rppd w=0.5u l=100u", "XRSP FP SP VSS rppd w=0.5u l=102u", "crossing_per_offset", 1),
+    ("XRSP", 1.02, "crossing_per_offset", 1),
     # 1 % more replica resistance lowers RS, and the servo lowers both folding nodes with it
-    ("XRREP VDD RS VSS rppd w=1u l=27u", "XRREP VDD RS VSS rppd w=1u l=27.27u", "crossing_per_level", 2),
+    ("XRREP", 1.01, "crossing_per_level", 2),
 ])
-def test_offset_figures_against_other_disturbances(bench, tmp_path, line, change, figure, index):
+def test_offset_figures_against_other_disturbances(bench, tmp_path, instance, scale, figure, index):
     folder, output = bench
     figures = readout.figures(output, folder)
     text = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
-    assert line in text
+    found = re.findall(rf"^({instance} .* rppd .*\bl=)([\d.]+)u(.*)$", text, re.MULTILINE)
+    assert len(found) == 1, f"no single rppd {instance} in the folder"
+    head, length, tail = found[0]
+    line = f"{head}{length}u{tail}"
+    change = f"{head}{float(length) * scale:.6g}u{tail}"
     (tmp_path / "base").mkdir()
     (tmp_path / "changed").mkdir()
     base = sweep_of(tmp_path / "base", text)

@@ -338,3 +338,17 @@ def test_a_partial_bench_is_judged_where_it_gave_its_figure():
     worst, judgements, unjudged = score.score({"typical": {"readout.readout_ua": 54.0}, "fast_hot": {}}, 0.0, table)
     assert [judgement[2] for judgement in judgements] == ["typical"] and worst == pytest.approx(0.1)
     assert unjudged == ["servo_phase_margin"]
+
+
+def test_the_frontier_takes_the_best_bandwidth_within_each_level():
+    rows = [
+        {"state": "COMPLETE", "crossing_mv": 3.5, "bandwidth_mhz": 500.0, "others": 0.1, "trial": 0},
+        {"state": "COMPLETE", "crossing_mv": 3.9, "bandwidth_mhz": 640.0, "others": -0.2, "trial": 1},
+        {"state": "COMPLETE", "crossing_mv": 3.59, "bandwidth_mhz": 520.0, "others": -0.1, "trial": 2},
+        {"state": "FAIL", "crossing_mv": None, "bandwidth_mhz": None, "others": None, "trial": 3},
+    ]
+    for order in (rows, rows[::-1]):
+        found = report.frontier(order)
+        assert found["3.6"]["any"]["trial"] == 2 and found["3.6"]["others_hold"]["trial"] == 0
+        assert found["4.0"]["any"]["trial"] == 1 and found["4.0"]["others_hold"]["trial"] == 0
+    assert report.frontier(rows[3:])["4.5"] == {"any": None, "others_hold": None}
