@@ -32,7 +32,7 @@ def main(argv=None):
     run.add_argument("--jobs", type=int)
     run.add_argument("--no-first", action="store_true", help="do not start from the sizing in cells/")
     run.add_argument("--start", action="append", default=[], metavar="STUDY:TRIAL",
-                     help="also start from a trial of an earlier study")
+                     help="also start from a trial of an earlier study, or from the plan's steering point ('steering')")
 
     summary = commands.add_parser("report")
     summary.add_argument("--study", action="append")
@@ -60,7 +60,8 @@ def main(argv=None):
                 raise design.DesignError(f"unknown corners {', '.join(unknown) or '(none given)'}")
             if args.trials < 1:
                 raise design.DesignError(f"--trials {args.trials}: at least one trial")
-            starts = [report.point_of(args.out, args.storage, *start.rsplit(":", 1)) for start in args.start]
+            starts = [dict(design.FIRST, **design.STEERING) if start == "steering" else
+                      report.point_of(args.out, args.storage, *start.rsplit(":", 1)) for start in args.start]
             result = study.run(args.trials, args.seed, args.out, args.study, args.storage, corners, args.jobs,
                                args.ranges, not args.no_first, starts)
             print(json.dumps(report.trial_table(result)[-args.trials:], indent=1))

@@ -84,7 +84,19 @@ RANGES = {
     "refine": {"pair_fingers": (8, 16), "pair_l_um": (0.5, 1.2), "mb_fingers": (12, 26), "mb_finger_um": (6.0, 11.0),
                "mb_l_um": (0.8, 2.0), "load_w_um": (3.0, 8.0), "load_l_um": (12.0, 40.0), "booster_l_um": (0.2, 0.45),
                "mc_l_um": (0.13, 0.3), "m1_finger_um": (9.5, 12.0), "booster_ua": (12, 30)},
+    "steering": {"pair_fingers": (12, 20), "pair_finger_um": (8.0, 12.0), "pair_l_um": (0.4, 0.8),
+                 "mb_fingers": (14, 26), "mb_finger_um": (8.0, 12.0), "mb_l_um": (0.5, 1.2), "mb_ua": (420, 560),
+                 "mc_fingers": (3, 6), "mc_finger_um": (3.0, 6.0), "mc_l_um": (0.13, 0.25), "load_w_um": (1.5, 5.0),
+                 "load_l_um": (8.0, 30.0), "string_w_um": (4.0, 6.0), "string_l_um": (8.0, 20.0),
+                 "m1_finger_um": (9.0, 11.0), "dummy_ratio": (0.99, 1.0), "replica_l_um": (22.0, 34.0),
+                 "vrefn": (0.58, 0.64), "booster_fingers": (3, 8), "booster_finger_um": (3.0, 6.0),
+                 "booster_l_um": (0.13, 0.3), "booster_ua": (16, 32)},
 }
+
+# the plan's steering point of the regulated readout, as far as the plan gives it: pairs of 160 um, MB of 200 um
+# and segments of about 550 Ohm, the rest at the first sizing
+STEERING = {"pair_fingers": 16, "pair_finger_um": 10.0, "mb_fingers": 20, "mb_finger_um": 10.0, "string_w_um": 6.0,
+            "string_l_um": 12.5}
 
 
 def bounds(lever, ranges="plan"):
