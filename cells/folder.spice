@@ -1,12 +1,13 @@
-* R-string folding amplifier, two pairs (first sizing of the plan) with the regulated readout
+* R-string folding amplifier with two pairs and the regulated readout
+* sizes: sizing study steering-seed4, trial 75 of 80 (seed 4, ranges steering)
 
 .subckt folder VDD VSS VIN VREFP VREFN IBIAS OUTP OUTN T1 T2 T3
 * string
 XS VREFP VREFN T1 T2 T3 VSS resistor_string
 
 * MOS decoupling of the taps that the pairs read
-XCT1 VSS T1 VSS VSS sg13_lv_nmos w=0.2u l=5u ng=1 m=1
-XCT3 VSS T3 VSS VSS sg13_lv_nmos w=0.2u l=5u ng=1 m=1
+XCT1 VSS T1 VSS VSS sg13_lv_nmos w=2.64u l=5u ng=1 m=1
+XCT3 VSS T3 VSS VSS sg13_lv_nmos w=2.64u l=5u ng=1 m=1
 
 * pairs; the VIN-side drain of the even pair goes to FN, that of the odd pair to FP
 XP0 FN FP VIN T1 TAIL0 VSS source_pair
@@ -18,15 +19,15 @@ XT1 TAIL1 VX TB VDD VSS rgc_source
 XTD FP VX TB VDD VSS rgc_source_dummy
 
 * folding-node sources, common-gate readout and loads
-XMBP FP VBP VDD VDD sg13_lv_pmos w=80u l=0.6u ng=8 m=1
-XMBN FN VBP VDD VDD sg13_lv_pmos w=80u l=0.6u ng=8 m=1
-XMCP OUTP GP FP VDD sg13_lv_pmos w=16u l=0.15u ng=4 m=1
-XMCN OUTN GN FN VDD sg13_lv_pmos w=16u l=0.15u ng=4 m=1
-XRLP OUTP VSS VSS rppd w=2u l=12u m=1 b=0
-XRLN OUTN VSS VSS rppd w=2u l=12u m=1 b=0
+XMBP FP VBP VDD VDD sg13_lv_pmos w=208u l=0.8u ng=26 m=1
+XMBN FN VBP VDD VDD sg13_lv_pmos w=208u l=0.8u ng=26 m=1
+XMCP OUTP GP FP VDD sg13_lv_pmos w=18u l=0.14u ng=3 m=1
+XMCN OUTN GN FN VDD sg13_lv_pmos w=18u l=0.14u ng=3 m=1
+XRLP OUTP VSS VSS rppd w=3.5u l=20u m=1 b=0
+XRLN OUTN VSS VSS rppd w=3.5u l=20u m=1 b=0
 
 * replica of MC from VDD through rppd, which sets the level RS of the folding nodes
-XRREP VDD RS VSS rppd w=1u l=27u m=1 b=0
+XRREP VDD RS VSS rppd w=1u l=28u m=1 b=0
 XMCR VCASP VCASP RS VDD sg13_lv_pmos w=5u l=0.15u ng=1 m=1
 XMNR VCASP IBIAS VSS VSS sg13_lv_nmos w=31.2u l=4u ng=4 m=1
 
@@ -38,13 +39,13 @@ XMPB1 TB PBIAS VDD VDD sg13_lv_pmos w=24u l=4u ng=3 m=1
 XMPB2 VX PBIAS VDD VDD sg13_lv_pmos w=8u l=4u ng=1 m=1
 XRX VX VSS VSS rppd w=0.5u l=32u m=1 b=0
 XMNB2 VBP IBIAS VSS VSS sg13_lv_nmos w=30u l=4u ng=3 m=1
-XMBR VBP VBP VDD VDD sg13_lv_pmos w=5u l=0.6u ng=1 m=1
+XMBR VBP VBP VDD VDD sg13_lv_pmos w=13.28u l=0.8u ng=2 m=1
 
 * readout regulation: a booster on each folding node drives the gate of its MC
-XMBOP GP SP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1
-XMBON GN SN VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1
-XMBSP GP IBIAS VSS VSS sg13_lv_nmos w=24u l=4u ng=4 m=1
-XMBSN GN IBIAS VSS VSS sg13_lv_nmos w=24u l=4u ng=4 m=1
+XMBOP GP SP VDD VDD sg13_lv_pmos w=24u l=0.2u ng=6 m=1
+XMBON GN SN VDD VDD sg13_lv_pmos w=24u l=0.2u ng=6 m=1
+XMBSP GP IBIAS VSS VSS sg13_lv_nmos w=30u l=4u ng=5 m=1
+XMBSN GN IBIAS VSS VSS sg13_lv_nmos w=30u l=4u ng=5 m=1
 
 * level shifts from the folding nodes to the booster gates, bypassed above a few MHz
 XRSP FP SP VSS rppd w=0.5u l=100u m=1 b=0

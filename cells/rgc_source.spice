@@ -1,10 +1,11 @@
 * regulated-cascode tail: M1 mirrored from IBIAS, cascode M2, and a folded-cascode error
 * amplifier that holds node X at VX by driving the gate of M2
+* sizes: sizing study steering-seed4, trial 75 of 80 (seed 4, ranges steering)
 
 .subckt rgc_source OUT VX IBIAS VDD VSS
 * current device and its reference
 XM0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=30u l=1.2u ng=3 m=1
-XM1 X IBIAS VSS VSS sg13_lv_nmos w=390u l=1.2u ng=39 m=1
+XM1 X IBIAS VSS VSS sg13_lv_nmos w=421.2u l=1.2u ng=39 m=1
 * cascode, short and narrow to keep G2 and the output light
 XM2 OUT G2 X VSS sg13_lv_nmos w=10u l=0.16u ng=2 m=1
 * error amplifier: pmos inputs folded into nmos cascodes, long pmos mirror load

@@ -1,10 +1,11 @@
 * dummy source of the folding amplifier: rgc_source with the fingers of M1 narrower, so that it sinks
 * slightly less than a tail and cancels the far pair's residue on FP
+* sizes: sizing study steering-seed4, trial 75 of 80 (seed 4, ranges steering)
 
 .subckt rgc_source_dummy OUT VX IBIAS VDD VSS
 * current device and its reference
 XM0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=30u l=1.2u ng=3 m=1
-XM1 X IBIAS VSS VSS sg13_lv_nmos w=388.44u l=1.2u ng=39 m=1
+XM1 X IBIAS VSS VSS sg13_lv_nmos w=418.86u l=1.2u ng=39 m=1
 * cascode, short and narrow to keep G2 and the output light
 XM2 OUT G2 X VSS sg13_lv_nmos w=10u l=0.16u ng=2 m=1
 * error amplifier: pmos inputs folded into nmos cascodes, long pmos mirror load

@@ -145,9 +145,10 @@ def point_of(out, storage_url, name, number):
 
 
 def named(text, line):
-    """The text with its sizes line, after the title, set to `line`."""
+    """The text with its sizes line, after the comment lines that open it, set to `line`."""
     lines = [old for old in text.splitlines() if not old.startswith(SIZES_LINE)]
-    return "\n".join([lines[0], line, *lines[1:]]) + "\n"
+    heading = next((index for index, old in enumerate(lines) if not old.startswith("*")), len(lines))
+    return "\n".join([*lines[:heading], line, *lines[heading:]]) + "\n"
 
 
 def write_chosen(out, storage_url, name, number=None, cells_dir=None, references=None):

@@ -231,9 +231,9 @@ def test_crossing_sigma_is_the_root_sum_of_squares():
 
 # the chosen sizes in the schematics
 
-def test_sizes_line_follows_the_title():
-    text = report.named("* title\n* sizes: sizing study old\n.subckt a\n.ends\n", "* sizes: sizing study new")
-    assert text.splitlines()[:3] == ["* title", "* sizes: sizing study new", ".subckt a"]
+def test_sizes_line_follows_the_opening_comments():
+    text = report.named("* title\n* sizes: sizing study old\n* more title\n\n.subckt a\n.ends\n", "* sizes: sizing study new")
+    assert text.splitlines()[:4] == ["* title", "* more title", "* sizes: sizing study new", ""]
 
 
 def test_admittance_against_a_hand_rc():
@@ -292,7 +292,7 @@ def test_write_puts_the_chosen_sizes_into_the_schematics(tmp_path):
     written = report.write_chosen(tmp_path, None, "chosen", cells_dir=cells, references=references)
     assert len(written) == len(design.CELLS) + 1
     folder = (cells / "folder.spice").read_text()
-    assert folder.splitlines()[1] == "* sizes: sizing study chosen, trial 0 of 1 (seed 9, ranges plan)"
+    assert "* sizes: sizing study chosen, trial 0 of 1 (seed 9, ranges plan)" in folder.splitlines()[:4]
     assert "XMBP FP VBP VDD VDD sg13_lv_pmos w=80u l=0.9u ng=8 m=1" in folder
     assert ".param vrefn=0.62 vrefp=1.16" in references.read_text()
 
