@@ -35,7 +35,7 @@ exist yet, the row says so.
      - crossing_error was simulated at the typical corner only and reached about 5.1 mV at slow_hot unseen.
      - hides a binding row
      - The locked row lists all seven corners.
-     - The locked row lists the seven corners, and ``signoff run`` simulates it on 30 samples at each of them (on the folder's schematic until it is laid out); the figures per corner are in ``doc/sizing.rst``.
+     - The locked row lists the seven corners, and ``signoff run`` simulates it on 30 samples at each of them (on the folder's schematic until it is laid out). At the sizing study's chosen point (commit b681047) the row reads 3.71 to 4.63 mV over the corners, the worst at fast_hot and slow_hot, so it is open on the pending list with that figure; the figures per corner are in ``doc/sizing.rst``. Covered for the schematic; the extracted run comes with the folder's layout.
    * - DR5
      - The swing formula held only at the ends, and the end-interval peak fell to 75 mV with the top pair in triode.
      - breaks swing
@@ -45,7 +45,7 @@ exist yet, the row says so.
      - Body effect left the pair 0 tail at 0.239 V at slow_cold, below what the cascode needs.
      - breaks rgc_rout
      - The input range moves up and a headroom row holds the tail voltage.
-     - tail_headroom_mv (at least 150 mV) from the dc bench at every corner on the schematic: 137.8 mV at slow_cold with the first sizing and 139.2 mV with the lean tails (commit e7501ff), so the row is on the pending list.
+     - tail_headroom_mv (at least 150 mV) from the dc bench at every corner on the schematic: 137.8 mV at slow_cold with the first sizing and 139.2 mV with the lean tails (commit e7501ff). The sizing study moved VREFN to 0.63 V, and the chosen point holds 208.7 mV at slow_cold (``signoff run`` on commit b681047), so the fault is covered on the schematic; the row waits for the extracted folder.
    * - DR7
      - M1 in moderate inversion had Vdsat above VX, and the RGC gave 0.17 to 0.56 MOhm.
      - breaks rgc_rout
@@ -60,7 +60,7 @@ exist yet, the row says so.
      - The offset budget left out the amplifier offset and the far pair's end effect, and took the worse of two crossings as one.
      - breaks crossing_error
      - Weak-inversion pairs behind the readout, the amplifier term budgeted, the statistic taken as 3.1 sigma.
-     - The dc bench on 30 samples at every corner, on the schematic: mean plus 3 sigma reaches 10.05 mV at fast_hot with the first sizing, and 8.98 mV with the lean tails (commit e7501ff), so the row is open for the sizing study. The amplifier's and the far pair's terms are not yet budgeted one by one.
+     - The dc bench on 30 samples at every corner, on the schematic: mean plus 3 sigma reaches 10.05 mV at fast_hot with the first sizing, 8.98 mV with the lean tails (commit e7501ff) and 4.63 mV at the sizing study's chosen point (commit b681047). The study budgets every term one by one at every corner: the tails' amplifier inputs and M1, the dummy and the far pair's end effect (the nominal crossing error, at most 0.46 mV at the chosen point's hot corners, after the dummy's ratio of 0.994) enter each trial's score. The row stays open: four attempts found no sizing within 4 mV that holds its other rows (``doc/sizing.rst``).
    * - DR10
      - At a crossing the balanced pair splits a tail disturbance equally, so the differential ac response cannot show a badly damped RGC.
      - weakens a check
@@ -75,12 +75,12 @@ exist yet, the row says so.
      - MB had too little Vds at the slow corners, and its conductance took half the signal at slow_hot.
      - breaks swing
      - A replica of MC from VDD through rppd sets MC's gate, so MB sees the same drop at every corner.
-     - The folder_op bench prints MB's Vds, Vdsat and gds and MC's gm at every corner (``doc/sizing.rst``). The replica holds MB's Vds at 200 to 270 mV, but with the first sizing MB's Vdsat is 231 to 319 mV, so MB is not saturated and its gds is 16 to 29 % of MC's gm. The fault is still open for the sizing study.
+     - The folder_op bench prints MB's Vds, Vdsat and gds and MC's gm at every corner (``doc/sizing.rst``). With the first sizing MB's Vdsat was 231 to 319 mV against 200 to 270 mV of Vds, and its gds 16 to 29 % of MC's gm. At the sizing study's chosen point (MB 208/0.8 um, commit b681047) MB's Vds of 197 to 258 mV meets or exceeds its Vdsat at five corners and falls 1 and 30 mV short at slow_hot and fast_hot, and its gds is 12 to 29 % of MC's gm; the swing is at least 172 mV. The swing row holds, so the fault is covered on the schematic, though MB is still not saturated at slow_hot and fast_hot.
    * - DR13
      - The offset budget left out MC, whose mismatch moves the crossing 0.49 mV per mV, and was taken at typical only.
      - breaks crossing_error
      - Every term budgeted at every corner from simulated sensitivities.
-     - The dc bench on 30 samples at every corner on the schematic, slow_hot 8.32 mV and fast_slow_hot 8.34 mV (``doc/sizing.rst``); open for the sizing study.
+     - The sizing study's estimate places a source on every matched device, MC included, at every corner of every trial (``sizing/sensitivity.py``, DR17), and the dc bench runs 30 samples at every corner. At the chosen point MC's term is 0.40 mV of crossing sigma at fast_hot, against 1.02 mV from MB (``doc/sizing.rst``). Covered; the crossing rows stay open with the chosen point's figures (slow_hot 4.63 mV, fast_slow_hot 4.45 mV).
    * - DR14
      - VX reaches 0.191 V at the hot wcs corners, so a tail needs about 0.29 V, but the headroom row and the rout bench started at 0.25 V.
      - weakens a check
@@ -93,9 +93,8 @@ signoff/folder.toml`` reports it caught, with the check printing that the pair's
 lie outside any closed p+ ring.
 
 The fourth version followed the first drawn cells and the folder's schematic with real
-tails. Of its faults, those below are covered so far. DR17 (the sizing study's
-sensitivity estimate) and DR18 (the folder's crossover) come with the sizing study and
-the folder's layout.
+tails. Of its faults, those below are covered so far. DR18 (the folder's crossover)
+comes with the folder's layout.
 
 .. list-table::
    :header-rows: 1
@@ -116,14 +115,19 @@ the folder's layout.
      - breaks area
      - Block budget 18,900 um2 with a tap-capacitor line; each tail at most 2,500 um2 drawn on rows of shared diffusion, held by a ``[[goal]]``.
      - The shared-diffusion rows of ``autra/rows.py`` draw rgc_source at 2292.7 um2 for 746.8 um2 of gate (3.07 um2 per um2), and source_pair at 267.0 um2 instead of 380.9 um2 (``signoff run`` on commit e7501ff). The goal on rgc_source.area_um2 (at most 2,500 um2) passes in that run. The folder's area row waits for its layout.
+   * - DR17
+     - The study's sensitivity estimate put one source on one device of each group, although crossing 1 does not depend on tail 0 to first order, so the tails' share and half of each two-device group's variance vanished, and a 20 % comparison with the absolute error's Monte Carlo figure could not tell the right estimate from the wrong one. Trials that raised the tail current never ran the rout bench.
+     - weakens a check
+     - One source on every device; the comparison on each crossing's signed sigma with the chi-square tolerance of 30 samples; trials that move M1's width run the rout bench at fast_hot and fast_slow_hot.
+     - ``sizing/sensitivity.py`` places 33 sources, one on every matched device (each device of each pair, MB, MC, the boosters and their sinks, the shift sinks and resistors, the servo's inputs, M1 and both amplifier inputs of each tail and of the dummy, each load and each string segment). ``tests/test_sizing_study.py`` compares each crossing's estimated sigma with the sample sigma of 30 fixed-seed mismatch runs of the whole folder at typical and fast_hot, within the 99 % chi-square spread of 30 samples (0.67 to 1.34), on the committed sizing; on the chosen sizing the 30 samples give 1.07 to 1.14 times the estimate (``doc/sizing.rst``). The same file checks one gate step and one segment step against hand values. A trial whose M1 differs from the committed rgc_source runs the rout bench at fast_hot and fast_slow_hot (``sizing/study.py``).
    * - DR19
      - shrink_tail was judged by spec:crossing_error, a sampled row, which would add 210 dc runs on a rebuilt copy to every CI run.
      - breaks CI time
      - shrink_tail fails spec:position_error, a nominal row.
      - The fault shrink_tail (``tests/faults/shrink_tail.patch``, written by ``tests/faults/make_tail_copies.py``) gives tail 0 a copy of rgc_source with M1 at half width, and ``signoff run`` on commit e7501ff reports it caught by spec:position_error on the schematic, where the position error reaches 59.7 to 90.7 mV. ``tests/test_folder_schematic.py`` fails while the patch differs from the one that the script writes from the present cells. The layout part of the fault comes with the folder's layout.
 
-The fifth version adds the regulated readout. Its faults are covered below, except the
-sizing study's part of DR21 and the drawn area of DR22, which come with the study and the
+The fifth version adds the regulated readout. Its faults are covered below, except DR21,
+which the sizing study leaves open, and the drawn area of DR22, which comes with the
 folder's layout.
 
 .. list-table::
@@ -139,12 +143,12 @@ folder's layout.
      - The readout's crossing figures were the absolute statistic that DR15 retired, which reads 0.4 to 0.6 mV low, so the steering point's signed error was 3.80 to 3.96 mV, 1 to 5 % under the limit.
      - hides a binding row
      - Signed figures throughout; the study scores the signed rows.
-     - crossing_error_t1 and crossing_error_t3 on 30 samples at every corner on the regulated folder's schematic (``signoff sim ... --out build/signoff/regulated`` on commit a97f1a4, ``doc/sizing.rst``): -7.50 to +10.06 mV at T1 and -10.46 to +7.86 mV at T3 at fast_hot, beside 8.27 mV for the absolute row at the same corner. All three rows are on the pending list. The study's scoring is not built yet.
+     - crossing_error_t1 and crossing_error_t3 on 30 samples at every corner on the regulated folder's schematic (``signoff sim ... --out build/signoff/regulated`` on commit a97f1a4, ``doc/sizing.rst``): -7.50 to +10.06 mV at T1 and -10.46 to +7.86 mV at T3 at fast_hot, beside 8.27 mV for the absolute row at the same corner. The sizing study scores the signed rows, each crossing at its nominal error plus and minus 3 sigma (``sizing/score.py``, with tests just past each limit). At its chosen point (commit b681047) the rows read -5.24 to +4.78 mV at T1 and -4.29 to +5.09 mV at T3 at fast_hot, beside 4.63 mV for the absolute row. All three rows are on the pending list.
    * - DR21
      - The steering point of the readout could not pass the 10 % gate, and its supply of 1.455 mA assumed lean tail amplifiers of 16 uA while the tail table allowed 30 uA.
      - blocks sign-off
      - The tail's amplifier and bias budget is 20 uA at typical; the string's current is a lever of the study.
-     - The row rgc_amplifier_current (at most 20 uA at typical) on the rgc_op bench, which measures everything that the cell's VDD feeds: 16.17 uA at typical after extraction, 15.4 to 18.0 uA over the corners (``signoff run`` on commit e7501ff). The regulated folder's schematic draws 1.151 to 1.204 mA, its regulation 49.3 to 53.2 uA (row readout_current, at most 60 uA), and its settling time is 1.75 ns at fast_hot against 2 ns (commit a97f1a4, ``doc/sizing.rst``). The study's part is not built yet.
+     - The row rgc_amplifier_current (at most 20 uA at typical) on the rgc_op bench, which measures everything that the cell's VDD feeds: 16.17 uA at typical after extraction, 15.4 to 18.0 uA over the corners (``signoff run`` on commit e7501ff). The sizing study (``sizing/``, ``doc/sizing.rst``) treats the string's segments, the tail current and the booster current as levers and scores the supply, the regulation's current and the area in every trial. Its four attempts (300 trials) found no point that passes the 10 % gate or even meets every row: the best (steering-seed4 trial 75) misses the signed crossing errors (-5.24 to +5.09 mV at fast_hot), readout_settle (2.37 ns), readout_current (64.1 uA) and the tail's mismatch rows, and draws 1.45 mA. The fault stays open and blocks sign-off; a change of readout is for its own review.
    * - DR22
      - The readout's area line counted device area only, and the bypass capacitor cannot shrink, because its divider with the booster's input leaves a slow tail in the step that grows as it shrinks.
      - breaks area margin

@@ -234,6 +234,19 @@ missing or unknown device, crossed pairs (MN1/MN2, MP1/MP2, MPL1/MPL2) of unequa
 counts, or an M1 of fewer than two fingers raise ``ParameterError`` naming the device's
 parameter.
 
+The folder's dummy source, ``rgc_source_dummy``, is drawn by the same generator from
+``cells/rgc_source_dummy.spice``: the same devices, with the fingers of M1 narrower by the
+sizing study's ratio (0.994 at the chosen point), so that it sinks slightly less than a
+tail. It is a signed-off cell with its own tail rows (dummy_rout, dummy_phase_margin,
+dummy_mismatch and the rest in ``signoff/folder.toml``).
+
+The mirror rows place M0 so that M0 and M1 share a centroid only while their fingers are
+equally wide. The sizing study's chosen point widens M1's fingers to 10.8 um (10.74 um in
+the dummy) against M0's 10 um, and the drawn centroids of M0 and M1 then lie 11.6 um apart
+in x. The cases in ``tests/test_rgc_source.py`` that check it are listed misses; either the
+generator or the study's tail lever (finger count rather than finger width) must change
+before the folder is laid out.
+
 The picture is made by ``klayout -zz -r doc/layout_png.py -rd gds=build/gds/rgc_source.gds -rd png=doc/rgc_source.png``
 on commit e7501ff.
 

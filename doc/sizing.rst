@@ -300,6 +300,306 @@ The servo then rails, the folding nodes sit 37 to 150 mV below RS while the cros
 within 1.1 mV of their taps, the readout bench refuses the servo loop (no unity-gain
 crossing), and readout_level fails at every corner.
 
+The sizing study
+----------------
+
+The folder is sized by ``sizing/``, an Optuna study with the TPE sampler on a fixed seed
+and a fixed trial count, which drives batch ngspice. A trial takes one value for each
+lever below, writes the five schematics of the folder with those sizes into its own
+folder under ``build/sizing/trials/`` (only the w, l and ng fields of the named
+instances change), adds the plan's wiring estimate (40 fF on FP and FN, 20 fF on OUTP,
+OUTN and both tail nodes, as ideal capacitors in the trial's copy only) and the trial's
+VREFN and VREFP, and runs every bench below with one ngspice thread a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - lever
+     - what it sets
+   * - pair_fingers, pair_finger_um, pair_l_um
+     - both devices of each source_pair
+   * - mb_fingers, mb_finger_um, mb_l_um, mb_ua
+     - MB; mb_ua sets MB's current (and so MC's) through the width of MB's reference MBR, which mirrors 30 uA at MB's length
+   * - mc_fingers, mc_finger_um, mc_l_um
+     - MC, its length included
+   * - load_w_um, load_l_um
+     - the rppd loads
+   * - string_w_um, string_l_um
+     - the four string segments, lengthened where needed to keep 40 um2 a segment
+   * - m1_finger_um
+     - M1 of rgc_source in 39 fingers, and so the tail current
+   * - dummy_ratio
+     - M1 of rgc_source_dummy, fingers narrower by this ratio on the 10 nm grid
+   * - replica_l_um
+     - the replica resistor RREP, which sets RS and MB's drop
+   * - vrefn, span
+     - VREFN and VREFP - VREFN, between 0.50 and 0.56 V (tap spacing 250 to 280 mV)
+   * - tap_cap_um2
+     - the MOS capacitors CT1 and CT3 on T1 and T3, 5 um long
+   * - booster_fingers, booster_finger_um, booster_l_um, booster_ua
+     - the boosters MBOP and MBON, and the current of their sinks MBSP and MBSN
+
+At each of the seven corners a trial runs the dc and ac benches and the sensitivity run
+below, at the three hot corners also the settle bench (the regulation trades settling for
+bandwidth), and at fast_hot and fast_slow_hot the rout bench whenever M1 differs from the
+committed rgc_source. The benches are the project's own decks from ``benches/``, and their
+figures come from ``autra/measure.py``, as in sign-off.
+
+The crossing sigma is estimated from sensitivities. The folder is flattened to one
+level, and one behavioural source is placed in series with the gate of each matched MOS
+device (both devices of each pair, MB, MC, the boosters and their sinks, the shift sinks,
+the servo's inputs, M1 and the amplifier inputs of each tail and of the dummy) and with
+the first terminal of each matched resistor (the loads, the shift resistors and the four
+string segments): 33 sources in all. At each crossing a dc sweep of one slot node steps
+VIN by 0.5 mV and then each source in turn (1 mV on a gate, 1 % of its own drop on a
+resistor), so one run gives every device's shift of both crossings. Each device's own
+sigma (of its gate voltage at its operating current, or of its resistance) comes from 64
+copies of that device alone on the kit's mismatch models, held at the terminal voltages of
+the same crossing, with a fixed seed. A crossing's sigma is the root sum of squares, and
+the signed crossing rows are judged at the nominal error plus and minus 3 sigma. The same
+run gives the current of the regulation and the least shift current.
+
+A trial's score is the worst normalised margin, (figure - min) / min or (max - figure) /
+max, over every row of ``signoff/folder.limits.toml`` and ``signoff/folder.toml`` that
+its runs can judge, at every corner, and over the area. A count row (crossings) has no
+margin and scores -1 when missed. A trial whose bench fails or prints a garbled figure is
+failed, not scored. The rows that no trial run judges (the tail rows of rgc_op, step and
+tail_match, the loop margins and the power-up) are checked by ``signoff run`` on the
+chosen point.
+
+The area is taken from the generators for the cells that have one (two source_pair, two
+rgc_source, rgc_source_dummy and resistor_string, each built from the trial's schematic
+and measured by its bounding box). The folder's own devices have no layout yet, so they
+are estimated: MOS devices at W times L times the drawn area per um2 of gate of the
+trial's pairs and tails together, rppd resistors at the string's factor, MIM capacitors at
+their plate area. The plan's wiring share (2,900 um2 on 16,000, 18.1 %) is added on top.
+
+Attempts
+~~~~~~~~
+
+Four attempts were run, each a study of its own in the journal ``build/sizing/journal.log``
+(``python3 -m sizing run --trials N --seed S --ranges R``; the first started from the
+sizing in ``cells/`` at the time, the third from the second's best trial with ``--start
+matching-seed2:0``, the fourth from the plan's steering point with ``--start steering``).
+The plan ranges are the levers' own but for the lengths of the pairs, MB and the boosters,
+the loads and M1; the matching ranges force large pairs, MB and loads; the refine ranges
+narrow around the matching attempt's region; the steering ranges lie around the plan's
+steering point (pairs of 160 um, MB of 200 um, segments of about 550 Ohm).
+``sizing/design.py`` holds every range. Up to three attempts ran side by side on the 8
+cores, so their wall times overlap; the four together took 2 h 19 min of wall time
+(2026-12-21, 02:57 to 05:16), 28 s a trial on average.
+
+===============  ====  =======  ========  ======  ==========  ===========  =========  ===========
+study            seed  trials   complete  failed  best score  its error    its        wall time
+                                                              (mV, 3 sig)  bandwidth  (min)
+===============  ====  =======  ========  ======  ==========  ===========  =========  ===========
+plan-seed1       1     80       80        0       -0.348      5.20         396 MHz    91.7
+matching-seed2   2     70       65        5       -0.295      5.18         478 MHz    73.2
+refine-seed3     3     70       68        2       -0.230      4.60         473 MHz    81.0
+steering-seed4   4     80       80        0       -0.227      4.85         587 MHz    66.7
+===============  ====  =======  ========  ======  ==========  ===========  =========  ===========
+
+A failed trial is one that was not scored: five drew VREFN and VREFP - VREFN that put
+VREFP above VDD, which the design refuses, one gave an ac response that rises more than
+3 dB, and in one the settle bench's step moved the output by less than 1 mV (both are
+refusals of the measurement code). The trials, with their headline figures and worst rows, are in
+``doc/sizing_trials.csv`` (written by ``python3 -m sizing report --csv``), and
+``doc/sizing_trials.png`` plots them (``python3 doc/plot_trials.py doc/sizing_trials.csv
+doc/sizing_trials.png``).
+
+.. image:: sizing_trials.png
+
+No trial reached a positive score, so no sizing meets every row at every corner, and the
+gate (every row with 10 % margin) is missed by a wide margin. Of 293 completed trials only
+one, the steering point itself (steering-seed4 trial 0, crossing error 7.83 mV, 617 MHz),
+held every row but the crossing errors and the bandwidth. Settling, the crossing errors
+and the regulation's current miss together: a larger booster lowers its offset but slows
+the step (the plan saw the same), and a larger MB lowers its term but loads FP.
+
+Frontier
+~~~~~~~~
+
+The best lowest bandwidth among the trials whose estimated signed crossing error is within
+each level, with the estimated wiring, and the same crossing error from 30 fixed-seed
+mismatch samples of the whole folder (wiring included) at every corner (``python3 -m
+sizing check --study NAME --trial K``):
+
+=====  ====================  ==============  ===========  =========  ======  =========  ==================
+level  trial                 estimated       30 samples   bandwidth  supply  area       worst other row
+(mV)                         error (mV)      (mV, corner)            (mA)    (um2)
+=====  ====================  ==============  ===========  =========  ======  =========  ==================
+3.6    refine-seed3 44       3.44            3.74 fh      425 MHz    1.214   17,581     readout_settle
+4.0    refine-seed3 36       3.83            3.83 fh      434 MHz    1.093   17,275     readout_settle
+4.5    steering-seed4 28     4.45            4.87 fh      607 MHz    1.477   17,022     readout_settle
+=====  ====================  ==============  ===========  =========  ======  =========  ==================
+
+(fh: fast_hot.) Checked with samples, the 3.6 mV point reads 3.74 mV, so no trial is
+within 3.6 mV on 30 samples; the 4.0 mV point reads 3.83 mV.
+
+Every one of them misses readout_settle at a hot corner as well, and none holds all its
+other rows. Where the other rows are required to hold, no trial lies within 4.5 mV. The
+best crossing error that any trial reached is 3.44 mV (refine-seed3 trial 44, 425 MHz),
+and the best bandwidth 740 MHz at 5.4 mV. This is the frontier that the plan's steering
+searches drew, moved down by the wiring estimate: about 430 MHz at 3.6 to 4 mV and about
+600 MHz at 4.5 mV, where the plan saw 512 MHz at 3.65 mV and 578 MHz at 4.62 mV without
+wiring.
+
+The chosen point
+~~~~~~~~~~~~~~~~
+
+The best trial, steering-seed4 trial 75, is written into the schematics by ``python3 -m
+sizing write --study steering-seed4``, and each schematic and ``benches/references.spice``
+names it in a ``* sizes:`` line.
+
+===============================  ======================  ======================
+part                             first sizing            chosen (trial 75)
+===============================  ======================  ======================
+pairs                            60/0.5 um, 6 fingers    210/0.55 um, 20 fingers
+MB                               80/0.6 um, 8 fingers    208/0.8 um, 26 fingers
+MB's reference MBR               5/0.6 um                13.28/0.8 um, 2 fingers
+MC                               16/0.15 um, 4 fingers   18/0.14 um, 3 fingers
+loads (rppd)                     2/12 um                 3.5/20 um
+string segments (rppd)           2.8/16 um               5.8/13 um
+M1 of rgc_source                 390/1.2 um, 39 fingers  421.2/1.2 um, 39 fingers
+M1 of rgc_source_dummy           388.44/1.2 um           418.86/1.2 um (ratio 0.994)
+replica resistor RREP            1/27 um                 1/28 um
+tap capacitors CT1, CT3          0.2/5 um                2.64/5 um
+boosters MBOP, MBON              16/0.13 um, 4 fingers   24/0.2 um, 6 fingers
+booster sinks MBSP, MBSN         24/4 um (24 uA)         30/4 um (30 uA)
+VREFN, VREFP                     0.6 V, 1.14 V           0.63 V, 1.175 V
+===============================  ======================  ======================
+
+The study's area estimate of the chosen point is 17,156 um2 against the 20,000 um2 limit:
+the generators draw the two pairs at 1,277 um2, the two tails at 4,695 um2, the dummy at
+2,342 um2 and the string at 736 um2; the folder's own MOS devices are estimated at 4,143
+um2 (2.94 um2 drawn per um2 of gate, the factor of the trial's drawn pairs and tails), its
+rppd at 752 um2 (2.44, the string's factor) and its MIM plates at 578 um2, and the wiring
+share adds 2,632 um2.
+
+Figures of the chosen point on the schematic, without wiring, from ``signoff run
+signoff/folder.toml -j 8`` on commit b681047 (``build/signoff/folder/spec/values.csv``);
+the crossing errors are over 30 mismatch samples at every corner:
+
+==============  ===============  ===============  ==========  =======  =========  ========  =============
+corner          crossing error   crossing error   crossing    swing    bandwidth  supply    tail
+                T1 (mV)          T3 (mV)          error (mV)  (mV)     (MHz)      (mA)      headroom (mV)
+==============  ===============  ===============  ==========  =======  =========  ========  =============
+typical         -4.64 .. +3.76   -3.38 .. +4.59   4.11        199.5    776.9      1.402     298.9
+slow_cold       -4.21 .. +3.40   -3.06 .. +4.16   3.78        211.3    827.0      1.351     208.7
+slow_hot        -5.13 .. +4.67   -4.28 .. +5.04   4.63        195.9    636.9      1.369     304.9
+fast_cold       -4.17 .. +3.34   -2.95 .. +4.11   3.71        190.1    892.9      1.450     311.8
+fast_hot        -5.24 .. +4.78   -4.29 .. +5.09   4.63        172.2    673.5      1.446     408.2
+slow_fast_cold  -4.32 .. +3.51   -3.13 .. +4.24   3.81        174.3    892.8      1.416     258.1
+fast_slow_hot   -4.90 .. +4.49   -4.10 .. +4.85   4.45        210.6    643.7      1.397     357.1
+limit           -4 .. 4          -4 .. 4          at most 4   >= 100   >= 600     <= 1.5    >= 150
+==============  ===============  ===============  ==========  =======  =========  ========  =============
+
+==============  =======  =======  =========  =========  =========  =======  ==========  ==========
+corner          settle   level    power-up   booster    servo      shift    regulation  position
+                (ns)     (mV)     (mV)       PM (deg)   PM (deg)   (uA)     (uA)        error (mV)
+==============  =======  =======  =========  =========  =========  =======  ==========  ==========
+typical         1.97     -2.72    2.75       71.6       69.2       4.08     62.2        0.62
+slow_cold       1.81     -2.40    2.42       66.8       60.4       5.13     59.6        0.57
+slow_hot        2.35     -2.73    2.78       75.6       72.1       2.88     59.8        0.46
+fast_cold       1.74     -2.38    2.40       70.6       67.7       4.76     64.1        0.56
+fast_hot        2.34     -2.29    2.36       82.9       77.1       2.02     62.2        0.40
+slow_fast_cold  1.73     -2.42    2.44       70.0       66.7       5.40     63.4        0.57
+fast_slow_hot   2.37     -2.50    2.55       75.4       73.1       2.35     60.4        0.41
+limit           <= 2     +-5      <= 5       >= 45      >= 45      >= 0.5   <= 60       <= 4
+==============  =======  =======  =========  =========  =========  =======  ==========  ==========
+
+The tail rows, measured on rgc_source and on the dummy after extraction, worst over the corners
+(tail_mismatch is dummy_mismatch for the dummy, a tail against the dummy on one IBIAS):
+
+======================  ==============================  ==============================  ============
+row                     rgc_source                      rgc_source_dummy                limit
+======================  ==============================  ==============================  ============
+rgc_rout                2.11 MOhm (slow_hot)            2.14 MOhm (slow_hot)            >= 2 MOhm
+x_shift                 0.317 mV (slow_hot)             0.315 mV (slow_hot)             <= 10 mV
+rgc_overshoot           3.19 % (slow_cold)              3.2 % (slow_cold)               <= 10 %
+rgc_phase_margin        53.1 deg (fast_hot)             53.1 deg (fast_hot)             >= 45 deg
+rgc_cascode_current     1.53 uA (fast_hot sample 17)    1.72 uA (fast_hot sample 28)    >= 1 uA
+rgc_amplifier_current   16.2 uA (typical)               16.2 uA (typical)               <= 20 uA
+rgc_startup             0.000265 % (fast_hot)           0.000333 % (fast_cold)          <= 1 %
+tail_mismatch           0.819 % (slow_fast_cold)        0.744 % (slow_fast_cold)        <= 0.77 %
+======================  ==============================  ==============================  ============
+
+Against the gate, with 10 % margin, the chosen point misses the signed crossing errors
+(-5.24 to +5.09 mV at 3 sigma at fast_hot, against -3.6 to +3.6 mV), the absolute crossing
+error (4.63 mV), readout_settle (2.37 ns at fast_slow_hot against 2 ns, so it misses the
+row itself), readout_current (64.1 uA at fast_cold against 60 uA, the row itself), the
+supply current (1.45 mA, 3.3 % under the limit) and, with the estimated wiring, the
+bandwidth (587 MHz at slow_hot in the trial; 637 MHz on the schematic without wiring). The
+tail's mismatch rows, which no trial judges, miss too: with M1 at 10.8 um fingers the
+sigma of the difference of two tails is 0.82 % at slow_fast_cold against 0.77 %, and 0.49 %
+at fast_hot against 0.44 %. The trials ran the rout bench when M1 moved, but not the
+30-sample tail_match bench, so the study could not see it; that is a gap of the study,
+recorded here and in the pending list. In the same way the trials ran the rout bench at
+fast_hot and fast_slow_hot, as the plan asks, where it reads 2.26 MOhm, while the lowest
+rout now lies at slow_hot, 2.11 MOhm, 5.5 % over its limit. The tail headroom is now met
+(208.7 mV at slow_cold), because VREFN rose to 0.63 V. The study's tail lever, M1's
+finger width, has a cost that no trial sees either: rgc_source's generator keeps M0 and M1
+on one centroid only with equal fingers, and at 10.8 um against M0's 10 um they are drawn
+11.6 um apart (``doc/primitives.rst``).
+
+The readout at VIN = VREFP from the folder_op bench (``signoff sim signoff/folder.toml
+folder_op --schematic`` on commit b681047; design review DR11 and DR12):
+
+==============  ========  ==========  ========  ========  ==========  ==========
+corner          MB Vds    MB Vdsat    MB gds    MC gm     fold low    top pair
+                (mV)      (mV)        (uS)      (uS)      (V)         Vds (mV)
+==============  ========  ==========  ========  ========  ==========  ==========
+typical         225.2     209.8       263       1733      0.975       148.1
+slow_cold       228.1     178.3       202       1951      0.972       220.2
+slow_hot        252.2     253.1       255       1491      0.948       108.4
+fast_cold       203.7     180.1       293       1956      0.996       164.9
+fast_hot        220.9     250.4       418       1450      0.979       68.5
+slow_fast_cold  197.4     179.0       311       1998      1.003       229.2
+fast_slow_hot   258.2     253.3       239       1445      0.942       57.0
+==============  ========  ==========  ========  ========  ==========  ==========
+
+MB now runs at or above its Vdsat at five corners, and its conductance is 12 to 29 % of
+MC's transconductance. With VREFP at 1.175 V the top pair's VIN-side device keeps only 57
+to 68 mV at the hot fast-PMOS corners at the very top of the range, yet the smallest swing
+is still 172 mV.
+
+The sigma of each matched group at fast_hot, the corner of the largest crossing error,
+from the study's estimate (trial 75, with wiring; the larger of the two crossings):
+
+=========  ==========
+group      sigma (mV)
+=========  ==========
+MB         1.02
+boosters   0.62
+pairs      0.55
+loads      0.44
+MC         0.40
+dummy      0.38
+tails      0.35
+shifts     0.23
+string     0.21
+servo      0.00
+=========  ==========
+
+The crossing's sigma is 1.47 mV at fast_hot, and MB is the largest term. On the committed
+schematic (no wiring) the estimate gives 1.256 and 1.207 mV at typical and 1.471 and
+1.465 mV at fast_hot for the crossings of T1 and T3, and 30 fixed-seed mismatch samples of
+the whole folder give 1.401, 1.329, 1.671 and 1.563 mV: ratios of 1.07 to 1.14, inside the
+spread of 30 samples (``tests/test_sizing_study.py``). All four ratios lie above 1, so the
+estimate may read about 10 % low, which the study's trials carry into their crossing
+figures; the devices that it leaves out (the bias section and the replica, common to both
+sides) are one candidate. At slow_hot the
+folding node FP of the chosen point (with wiring) carries 789 fF, and it presents 2.13 mS
+with the gates of MC held at ac ground by 1 F each, which is MC alone reading it (a pole of
+430 MHz), and 13.9 mS with the regulation working, both at the first crossing
+(``sizing.evaluate.fold_node``, an ac current into FP; the conductance at 1 MHz, the
+capacitance from the susceptance at 50 MHz).
+
+Since no sizing of this topology meets every row, the rows that miss stay on the pending
+list with the chosen point's figures, and the folder is laid out at this point all the
+same (the layout issue). A change of readout is for a review of its own.
+
 Run times
 ---------
 

@@ -6,7 +6,7 @@ from conftest import CASES, ROOT
 
 
 def test_reads_kit_device_sizes():
-    sheet = schematic.read(ROOT / "cells" / "source_pair.spice", "source_pair")
+    sheet = schematic.read(CASES / "schematics" / "source_pair_first.spice", "source_pair")
     assert sheet.pins == ["DA", "DB", "GA", "GB", "S", "B"]
     device = sheet.instance("MA")
     assert device.model == "sg13_lv_nmos"
