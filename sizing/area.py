@@ -9,7 +9,9 @@ count their plate. The plan's wiring share is added on top of every part.
 
 import hashlib
 import json
+import os
 import tempfile
+import threading
 from pathlib import Path
 
 from autra import schematic
@@ -19,6 +21,9 @@ from . import design
 
 DRAWN = {"source_pair": 2, "rgc_source": 2, "rgc_source_dummy": 1, "resistor_string": 1}
 WIRING_SHARE = 2900 / 16000
+
+# klayout is not safe to use from two threads at once, as two studies in one process would
+DRAWING = threading.RLock()
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -44,7 +49,7 @@ def drawn_area(cell, text):
     cache = _load_cache()
     if key in cache:
         return cache[key]
-    with tempfile.TemporaryDirectory() as folder:
+    with tempfile.TemporaryDirectory() as folder, DRAWING:
         (Path(folder) / f"{cell}.spice").write_text(text)
         try:
             box = build(cell, Path(folder) / f"{cell}.gds", cells_dir=folder)
@@ -55,9 +60,11 @@ def drawn_area(cell, text):
     cache[key] = area
     path = _cache_path()
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(cache))
-    temporary.replace(path)
+    # studies in other threads and processes share the cache, so each write goes through a file of its own
+    handle, temporary = tempfile.mkstemp(suffix=".tmp", dir=path.parent)
+    with os.fdopen(handle, "w") as out:
+        out.write(json.dumps(cache))
+    os.replace(temporary, path)
     return area
 
 
@@ -71,7 +78,7 @@ def device_area(sheet, models):
 
 
 def _sheet(cell, text):
-    with tempfile.TemporaryDirectory() as folder:
+    with tempfile.TemporaryDirectory() as folder, DRAWING:
         path = Path(folder) / f"{cell}.spice"
         path.write_text(text)
         return schematic.read(path, cell)

@@ -19,17 +19,22 @@ CHI_LOW, CHI_HIGH = math.sqrt(13.121 / 29), math.sqrt(52.336 / 29)
 def twice(tmp_path_factory):
     """The CI form of the study, two trials at typical from seed 3, run twice side by side."""
     kit_spiceinit(tmp_path_factory.mktemp("init"))
-    runs = {}
+    runs, errors = {}, []
 
     def one(name):
-        out = tmp_path_factory.mktemp(name)
-        runs[name] = (out, study.run(2, 3, out, corners=["typical"], jobs=4))
+        try:
+            out = tmp_path_factory.mktemp(name)
+            runs[name] = (out, study.run(2, 3, out, corners=["typical"], jobs=4))
+        except Exception as error:
+            errors.append(f"{name}: {error!r}")
 
     threads = [threading.Thread(target=one, args=(name,)) for name in ("first", "second")]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
+    if errors:
+        pytest.fail("; ".join(errors))
     return runs
 
 
