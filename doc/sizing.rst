@@ -425,14 +425,14 @@ each level, with the estimated wiring, and the same crossing error from 30 fixed
 mismatch samples of the whole folder (wiring included) at every corner (``python3 -m
 sizing check --study NAME --trial K``):
 
-=====  ====================  ==============  ===========  =========  ======  =========  ==================
-level  trial                 estimated       30 samples   bandwidth  supply  area       worst other row
-(mV)                         error (mV)      (mV, corner)            (mA)    (um2)
-=====  ====================  ==============  ===========  =========  ======  =========  ==================
-3.6    refine-seed3 44       3.44            3.74 fh      425 MHz    1.214   17,581     readout_settle
-4.0    refine-seed3 36       3.83            3.83 fh      434 MHz    1.093   17,275     readout_settle
-4.5    steering-seed4 28     4.45            4.87 fh      607 MHz    1.477   17,022     readout_settle
-=====  ====================  ==============  ===========  =========  ======  =========  ==================
+=====  ====================  ==============  =============  =========  ======  =========  ==================
+level  trial                 estimated       30 samples     bandwidth  supply  area       worst other row
+(mV)                         error (mV)      (mV, corner)              (mA)    (um2)
+=====  ====================  ==============  =============  =========  ======  =========  ==================
+3.6    refine-seed3 44       3.44            3.74 fh        425 MHz    1.214   17,581     readout_settle
+4.0    refine-seed3 36       3.83            3.83 fh        434 MHz    1.093   17,275     readout_settle
+4.5    steering-seed4 28     4.45            4.87 fh        607 MHz    1.477   17,022     readout_settle
+=====  ====================  ==============  =============  =========  ======  =========  ==================
 
 (fh: fast_hot.) Checked with samples, the 3.6 mV point reads 3.74 mV, so no trial is
 within 3.6 mV on 30 samples; the 4.0 mV point reads 3.83 mV.
