@@ -655,5 +655,8 @@ to ``nproc``).
      - ``python3 -m sizing run``, four attempts of 80, 70, 70 and 80 trials, up to three side by side with 8 ngspice runs each (journal times from 02:57 to 05:16)
      - 2 h 19 min (28 s a trial)
    * - 2026-12-21
-     - ``signoff run signoff/folder.toml -j 8`` on commit b681047: seven cells with rgc_source_dummy and its rows, the folder's schematic at the chosen point, seven faults. The faults check took 2532 s, most of it signoff's own clean run of the whole specification at one job. The frontier checks and unit tests ran beside it for part of the time, and ``build/`` held 6.6 GB of study trials, which signoff copies for each fault
+     - ``signoff run signoff/folder.toml -j 8`` on commit b681047: seven cells with rgc_source_dummy and its rows, the folder's schematic at the chosen point, seven faults. The faults check took 2532 s, most of it signoff's own clean run of the whole specification at one job, which it made because the run's pending list still held the rows of the first sizing. The frontier checks and unit tests ran beside it for part of the time, and ``build/`` held 6.6 GB of study trials, which signoff copies for each fault
      - 2831.6 s
+   * - 2026-12-21
+     - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone: install, 429 unit tests (3 listed misses) with the study's CI form and its 30-sample comparison, guard-ring check and the sign-off run with seven faults (faults check 26 s; commit 1105af2)
+     - 452.6 s
