@@ -3,19 +3,15 @@
 Each ngspice run is held to one thread and works in its own folder under the trial's folder.
 """
 
-import hashlib
 import math
 import os
 import re
-import shutil
 import subprocess
-import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from autra import measure
-from autra.build import build
 
 from . import design, sensitivity
 

@@ -11,8 +11,6 @@ voltages on the kit's mismatch models, and the crossing's sigma is the root sum 
 import math
 import re
 
-from autra import measure
-
 # matched devices, by their flat names
 PAIRS = ["XP0_XMA", "XP0_XMB", "XP1_XMA", "XP1_XMB"]
 READOUT = ["XMBP", "XMBN", "XMCP", "XMCN", "XMBOP", "XMBON", "XMBSP", "XMBSN", "XMSSP", "XMSSN", "XMSA", "XMSB"]

@@ -1,7 +1,6 @@
 """The Optuna study over the folder's levers, and the evaluation of one point."""
 
 import json
-import math
 import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
