@@ -31,24 +31,29 @@ CUTS = {
 EXTRA_PORTS = ["G2", "G2B", "F1", "F1C", "F2", "F2C"]
 
 
+# lines of ngspice's output that void a run
+PROBLEM = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                     r"unable to open|undefined|could not find", re.I)
+
+
 class LoopError(ValueError):
     pass
 
 
-def _lines(text):
+def joined(text):
     """Netlist lines with continuation lines joined."""
-    joined = []
+    lines = []
     for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
         else:
-            joined.append(line)
-    return joined
+            lines.append(line)
+    return lines
 
 
 def subcircuit(text, name=CELL):
     """(ports, body lines) of the subcircuit `name` in a netlist."""
-    lines = _lines(text)
+    lines = joined(text)
     start = next((index for index, line in enumerate(lines)
                   if re.match(rf"\s*\.subckt\s+{re.escape(name)}(\s|$)", line, re.I)), None)
     if start is None:
@@ -137,9 +142,7 @@ def run(deck, folder, netlist, header, copy=None, data=("loop.dat",)):
     done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / "loop_ngspice.txt").write_text(output)
-    problems = [line for line in output.splitlines()
-                if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                             r"unable to open|undefined|could not find", line, re.I)]
+    problems = [line for line in output.splitlines() if PROBLEM.search(line)]
     if done.returncode or problems:
         raise LoopError(f"ngspice failed on {deck}: {(problems or [f'exit code {done.returncode}'])[0].strip()}")
     return output

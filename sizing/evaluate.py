@@ -11,7 +11,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from autra import measure
+from autra import loop, measure
 
 from . import design, sensitivity
 
@@ -21,8 +21,8 @@ HOT = ["slow_hot", "fast_hot", "fast_slow_hot"]
 ROUT = ["fast_hot", "fast_slow_hot"]
 MISMATCH_SEED = 7
 CELL_ORDER = ["resistor_string", "source_pair", "rgc_source", "rgc_source_dummy", "folder"]
-PROBLEM = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                     r"unable to open|undefined|could not find|measure .* failed", re.I | re.M)
+# a failed measure voids a trial's run too, where the decks' own measures place VIN
+MEASURE_FAILED = re.compile(r"measure .* failed", re.I)
 
 
 class TrialError(RuntimeError):
@@ -84,6 +84,15 @@ def bench(name):
     return lines[0], lines[1:]
 
 
+def bench_sources(*dropped):
+    """The dc bench's lines before its control block, without the instances named in `dropped`."""
+    _, body = bench("dc")
+    end = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), None)
+    if end is None:
+        raise TrialError("benches/dc.sp has no .control block")
+    return [line for line in body[:end] if not line.upper().startswith(dropped)]
+
+
 def ngspice(folder, name, text):
     """Run one deck in its own folder and return what ngspice printed; any error raises."""
     folder = Path(folder)
@@ -101,9 +110,9 @@ def ngspice(folder, name, text):
         raise TrialError(f"{folder / name}.sp ran past 30 minutes") from None
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
-    problem = PROBLEM.search(output)
-    if done.returncode or problem:
-        raise TrialError(f"ngspice failed on {folder / name}.sp: {problem.group(0).strip() if problem else done.returncode}")
+    problems = [line for line in output.splitlines() if loop.PROBLEM.search(line) or MEASURE_FAILED.search(line)]
+    if done.returncode or problems:
+        raise TrialError(f"ngspice failed on {folder / name}.sp: {problems[0].strip() if problems else done.returncode}")
     return output
 
 
@@ -136,9 +145,7 @@ def estimate(trial, corner):
     try:
         flat = sensitivity.flatten((trial / "cells.spice").read_text())
         lines, devices = sensitivity.instrument(flat)
-        title, body = bench("dc")
-        sources = [line for line in body[:next(i for i, line in enumerate(body) if line.strip().lower() == ".control")]
-                   if not line.upper().startswith("XDUT")]
+        sources = bench_sources("XDUT")
         crossings = [crossing for crossing in (read_crossings(place / "dc"))]
         output = ngspice(place / "sens", "sens", sensitivity.deck(
             "* sensitivity of the crossings to each matched device", header(corner, trial), sources, lines, devices,
@@ -243,9 +250,7 @@ def fold_node(trial, corner):
     trial = Path(trial)
     place = trial / corner / "fold_node"
     first = read_crossings(trial / corner / "dc")[0]
-    title, body = bench("dc")
-    sources = [line for line in body[:next(i for i, line in enumerate(body) if line.strip().lower() == ".control")]
-               if not line.upper().startswith(("XDUT", "VIN"))]
+    sources = bench_sources("XDUT", "VIN")
     flat = sensitivity.flatten((trial / "cells.spice").read_text())
     text = "\n".join(["* admittance of the folding node FP at the first crossing", header(corner, trial), *sources,
                       f"VIN VIN 0 {first:.9g}", "IFP 0 FP dc 0 ac 1", f"CHOLDP GP VDD {HOLD_FARADS}",

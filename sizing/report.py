@@ -3,11 +3,12 @@
 import csv
 import io
 import os
+import statistics
 from pathlib import Path
 
 import optuna
 
-from . import design, study
+from . import design, evaluate, study
 
 FRONTIER = (3.6, 4.0, 4.5)
 SIZES_LINE = "* sizes: sizing study"
@@ -113,10 +114,6 @@ def chosen_point(result, number=None):
 def check(out, storage_url, name, number, corners, samples=30, jobs=None):
     """Each crossing's signed error, mean minus and plus 3 sigma over `samples` fixed-seed mismatch samples of the
     whole folder (with the estimated wiring) at each corner, beside the trial's own estimate."""
-    import statistics
-
-    from . import evaluate
-
     result = load(out, storage_url, name)
     trial = chosen_point(result, number)
     point = {lever.name: trial.params[lever.name] for lever in design.LEVERS}

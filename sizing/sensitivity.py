@@ -11,6 +11,8 @@ voltages on the kit's mismatch models, and the crossing's sigma is the root sum 
 import math
 import re
 
+from autra.loop import joined
+
 # matched devices, by their flat names
 PAIRS = ["XP0_XMA", "XP0_XMB", "XP1_XMA", "XP1_XMB"]
 READOUT = ["XMBP", "XMBN", "XMCP", "XMCN", "XMBOP", "XMBON", "XMBSP", "XMBSN", "XMSSP", "XMSSN", "XMSA", "XMSB"]
@@ -42,20 +44,10 @@ class NoGain(SensitivityError):
     """The output does not move with VIN at a crossing, so the crossing has no sensitivity to find."""
 
 
-def _joined(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuits(text):
     """{name: (ports, body lines)} of every subcircuit in a netlist, names in lower case."""
     found, current = {}, None
-    for line in _joined(text):
+    for line in joined(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

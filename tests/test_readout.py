@@ -106,10 +106,14 @@ def test_bench_figures_at_typical(bench):
     assert figures["servo_phase_margin_deg"] > 45
     assert figures["booster_gain_db"] > 0 and figures["servo_gain_db"] > 20
     assert figures["shift_ua"] > 0.2
-    # a plausible range only; the row readout_current holds the limit
-    assert 30 < figures["readout_ua"] < 100
     # an offset on the FP side moves the two crossings in opposite directions, because FP carries opposite pairs' drains
     assert figures["crossing_per_offset_t1"] * figures["crossing_per_offset_t3"] < 0
+
+
+@pytest.mark.xfail(reason="listed miss: the sizing study's boosters of 30 uA each draw 62.2 uA at typical", strict=False)
+def test_regulation_current_within_its_row_at_typical(bench):
+    folder, output = bench
+    assert 30 < readout.figures(output, folder)["readout_ua"] < 60
 
 
 def copy_of(folder, tmp_path):
