@@ -133,23 +133,35 @@ def on_grid(value):
     return round(round(value / GRID) * GRID, 4)
 
 
-def split(total, largest):
-    """(fingers, finger width) for a device of `total` um with fingers of at most `largest` um, on the grid."""
+def split(total, largest, even=False):
+    """(fingers, finger width) for a device of `total` um with fingers of at most `largest` um, on the grid.
+
+    A device of a matched pair takes an even count, because its fingers are shared out over two rows.
+    """
     fingers = max(1, math.ceil(total / largest - 1e-9))
+    if even:
+        fingers += fingers % 2
     return fingers, on_grid(total / fingers)
+
+
+def paired(fingers, finger_um, l_um):
+    """(w, l, ng) of one device of a matched pair at the lever's total width, in an even count of fingers."""
+    count = fingers + fingers % 2
+    finger = on_grid(fingers * finger_um / count)
+    return round(count * finger, 4), l_um, count
 
 
 def sizes(point):
     """{cell: {instance: (w, l, ng)}} in um for the point; instances not named keep their sizes."""
     check(point)
     pair = (point["pair_fingers"] * point["pair_finger_um"], point["pair_l_um"], point["pair_fingers"])
-    mb = (point["mb_fingers"] * point["mb_finger_um"], point["mb_l_um"], point["mb_fingers"])
-    mc = (point["mc_fingers"] * point["mc_finger_um"], point["mc_l_um"], point["mc_fingers"])
-    booster = (point["booster_fingers"] * point["booster_finger_um"], point["booster_l_um"], point["booster_fingers"])
+    mb = paired(point["mb_fingers"], point["mb_finger_um"], point["mb_l_um"])
+    mc = paired(point["mc_fingers"], point["mc_finger_um"], point["mc_l_um"])
+    booster = paired(point["booster_fingers"], point["booster_finger_um"], point["booster_l_um"])
 
     # MB's reference mirrors REFERENCE_UA at MB's length
     reference_fingers, reference_finger = split(mb[0] * REFERENCE_UA / point["mb_ua"], point["mb_finger_um"])
-    sink_fingers, sink_finger = split(point["booster_ua"] * SINK_UA_PER_UM, 6.0)
+    sink_fingers, sink_finger = split(point["booster_ua"] * SINK_UA_PER_UM, 6.0, even=True)
     cap_length = 5.0
     cap_fingers, cap_finger = split(max(point["tap_cap_um2"] / cap_length, 0.15), 10.0)
     string_l = max(point["string_l_um"], math.ceil(STRING_AREA / point["string_w_um"] / 0.5) * 0.5)
