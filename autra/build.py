@@ -11,6 +11,7 @@ from . import schematic
 from .guard_ring import ringed_device
 from .kit import ParameterError
 from .matched_pair import from_schematic as _matched_pair
+from .resistor_pair import resistor_pair_from_schematic
 from .resistor_string import ports as string_ports, resistor_string
 from .rgc_source import DEVICES, rgc_source
 from .source_pair import source_pair
@@ -89,6 +90,7 @@ def _resistor_string(kit, layout, name, sheet):
 GENERATORS = {
     "matched_pair": _matched_pair,
     "rgc_source": _rgc_source,
+    "resistor_pair": resistor_pair_from_schematic,
     "resistor_string": _resistor_string,
     "source_pair": _source_pair,
     "guard_ring": _guard_ring,
