@@ -183,25 +183,33 @@ def orient(units, ends=(), breaks=()):
     return list(reversed(flips))
 
 
-class Block:
-    """Rows of one cell, placed in columns, with the straps that join them."""
+class Spacing:
+    """Spacing figures of the rows, taken from the kit's rules."""
 
-    def __init__(self, kit, layout, cell):
-        self.kit = kit
-        self.layout = layout
-        self.cell = cell
-        self.rows = []
-        self.fingers = {}
-        self.reach = {}
-        self.straps = {}
+    def __init__(self, kit):
         self.gap = draw.snap(kit, max(kit.rule("Act_b"), kit.rule("M1_b")), up=True)
         self.row_space = draw.snap(kit, max(kit.rule("Act_b"), kit.rule("Mn_e"), kit.rule("Gat_b"), kit.rule("M1_e")), up=True)
         self.pad = draw.pad_size(kit, "Metal1")
-        self.gate_pitch = draw.snap(kit, max(GATE_TRACK, self.pad) + kit.rule("Mn_b"), up=True)
+        self.gate_pitch = draw.snap(kit, self.landing + kit.rule("Mn_b"), up=True)
         contact = kit.rule("Cnt_a")
         self.tie_contact = (kit.rule("Cnt_e"), kit.rule("Cnt_e") + contact)
         self.tie_depth = kit.rule("Cnt_e") + contact + kit.rule("Cnt_d")
         self.endcap = kit.rule("Gat_c")
+
+    @property
+    def landing(self):
+        """Height of a gate contact's landing on its track."""
+        return max(GATE_TRACK, self.pad)
+
+
+class Arranger:
+    """Lays each row out along x, and sets the heights of its tracks above its base."""
+
+    def __init__(self, kit, layout, spacing):
+        self.kit = kit
+        self.layout = layout
+        self.spacing = spacing
+        self.fingers = {}
 
     def finger(self, model, w, l):
         key = (model, round(w, 4), round(l, 4))
@@ -209,10 +217,7 @@ class Block:
             self.fingers[key] = Finger(self.kit, self.layout, model, w, l)
         return self.fingers[key]
 
-    def add_row(self, units, gates_up=True, dummies=True, sd_nets=None, gate_nets=None, space_below=None, ends=()):
-        """Queue a row and lay it out along x. `sd_nets` and `gate_nets` give the order of its
-        tracks, nearest the gates first; by default they follow the order of the units. `ends`
-        names the nets that the row should end on, where its dummies stand."""
+    def check(self, units):
         devices = [unit for unit in units if not isinstance(unit, Space)]
         if not devices:
             raise ParameterError("units", units, "a row needs at least one unit")
@@ -226,22 +231,9 @@ class Block:
         for unit in devices:
             if isinstance(unit.fingers, bool) or not isinstance(unit.fingers, int) or unit.fingers < 1:
                 raise ParameterError("fingers", unit.fingers, f"unit of {unit.device or unit.model} needs a positive integer")
-        row = self.layout_row(units, gates_up, dummies, space_below, ends)
-        nets = list(dict.fromkeys(strip.net for strip in row.strips))
-        gates = list(dict.fromkeys(g.unit.gate for g in row.gates if not g.dummy))
-        row.sd_nets = _order("sd_nets", sd_nets, nets)
-        row.gate_nets = _order("gate_nets", gate_nets, gates)
-        self._heights(row)
-        self.rows.append(row)
-        return row
 
-    def layout_row(self, units, gates_up=True, dummies=True, space_below=None, ends=()):
-        """A row laid out along x, without queuing it; its gates give the centroids of a trial order."""
-        row = Row(list(units), gates_up, dummies, tuple(ends), None, None, space_below)
-        self._arrange(row)
-        return row
-
-    def _arrange(self, row):
+    def arrange(self, row):
+        """Turn the units, place strips and gates along x, and close both ends with dummies."""
         units, extra, breaks = [], {}, set()
         for item in row.units:
             if isinstance(item, Space):
@@ -263,7 +255,7 @@ class Block:
                       and strips[-1].net == nets[0])
             if not shared:
                 if strips:
-                    x = strips[-1].x + previous[1] + self.gap + half + extra.get(index, 0.0)
+                    x = strips[-1].x + previous[1] + self.spacing.gap + half + extra.get(index, 0.0)
                     row.breaks += 1
                 else:
                     x = half
@@ -302,48 +294,59 @@ class Block:
         row.width = strips[-1].x + half
         row.height = max(gate.height for gate in gates)
 
-    def _heights(self, row):
+    def tracks(self, row, sd_nets, gate_nets):
+        """Order the row's tracks and set their heights above the base."""
+        nets = list(dict.fromkeys(strip.net for strip in row.strips))
+        gates = list(dict.fromkeys(g.unit.gate for g in row.gates if not g.dummy))
+        row.sd_nets = _order("sd_nets", sd_nets, nets)
+        row.gate_nets = _order("gate_nets", gate_nets, gates)
+        self.heights(row)
+
+    def heights(self, row):
         """Track offsets from the base, and how far the row reaches below and above it."""
-        kit = self.kit
+        kit, spacing = self.kit, self.spacing
         count = len(row.sd_nets)
         span = (count - 1) * SD_PITCH + SD_TRACK
         lowest = min(gate.height for gate in row.gates)
-        base_side = self.tie_depth if row.dummies else self.endcap
+        base_side = spacing.tie_depth if row.dummies else spacing.endcap
         if span <= lowest + 1e-9:
             start = (lowest + span) / 2 - SD_TRACK / 2
         elif span <= row.height + 1e-9:
             start = span - SD_TRACK / 2
         else:
-            start = -(base_side + self.row_space + SD_TRACK / 2)
+            start = -(base_side + spacing.row_space + SD_TRACK / 2)
         offsets = [start - index * SD_PITCH for index in range(count)]
         below = max(base_side, -(offsets[-1] - SD_TRACK / 2)) if offsets else base_side
         row.sd_offsets = {net: draw.snap(kit, offset) for net, offset in zip(row.sd_nets, offsets)}
-        first_gate = row.height + kit.rule("M1_b") + max(GATE_TRACK, self.pad) / 2
+        first_gate = row.height + kit.rule("M1_b") + spacing.landing / 2
         if offsets:
-            first_gate = max(first_gate, max(offsets) + SD_TRACK / 2 + self.row_space + GATE_TRACK / 2)
-        row.gate_offsets = {net: draw.snap(kit, first_gate + index * self.gate_pitch, up=True)
+            first_gate = max(first_gate, max(offsets) + SD_TRACK / 2 + spacing.row_space + GATE_TRACK / 2)
+        row.gate_offsets = {net: draw.snap(kit, first_gate + index * spacing.gate_pitch, up=True)
                             for index, net in enumerate(row.gate_nets)}
         if row.gate_offsets:
-            row.above = max(row.gate_offsets.values()) + max(GATE_TRACK, self.pad) / 2
+            row.above = max(row.gate_offsets.values()) + spacing.landing / 2
         else:
-            row.above = row.height + self.endcap
+            row.above = row.height + spacing.endcap
         row.below = draw.snap(kit, below, up=True)
 
-    def stack(self, rows, x=0.0, y=0.0, width=None, align="centre"):
-        """Place `rows` upwards from `y` within `width` from `x`; returns the top of the last row.
 
-        A row whose gates face down onto a row whose gates face up shares their farthest gate
-        track when both name the same net there.
-        """
+class Stacker:
+    """Places rows upwards in a column, and lets two facing rows share a gate track."""
+
+    def __init__(self, kit, spacing):
+        self.kit = kit
+        self.spacing = spacing
+
+    def stack(self, rows, x=0.0, y=0.0, width=None, align="centre"):
         widest = max(row.width for row in rows) if width is None else width
         previous = None
         for index, row in enumerate(rows):
-            space = row.space_below if row.space_below is not None else (0.0 if index == 0 else self.row_space)
+            space = row.space_below if row.space_below is not None else (0.0 if index == 0 else self.spacing.row_space)
             slack = widest - row.width
             offset = {"centre": slack / 2, "left": 0.0, "right": slack}[align]
             row.x0 = draw.snap(self.kit, x + offset + row.shift)
             row.shares_with = None
-            if row.space_below is None and self._shares_track(previous, row):
+            if row.space_below is None and self.shares_track(previous, row):
                 row.base = previous.y(previous.gate_offsets[previous.gate_nets[-1]]) + row.gate_offsets[row.gate_nets[-1]]
                 row.shares_with = previous
             else:
@@ -353,7 +356,7 @@ class Block:
             previous = row
         return y
 
-    def _shares_track(self, lower, upper):
+    def shares_track(self, lower, upper):
         """Whether two facing rows can land their gates on one track: same farthest net, and
         every pair of their contacts on it either coincides or clears the landing spacing."""
         if lower is None or not lower.gates_up or upper.gates_up or not lower.gate_nets or not upper.gate_nets:
@@ -361,7 +364,7 @@ class Block:
         net = lower.gate_nets[-1]
         if upper.gate_nets[-1] != net:
             return False
-        landing = max(GATE_TRACK, self.pad)
+        landing = self.spacing.landing
         clear = landing + self.kit.rule("V1_b")
         space = self.kit.rule("Gat_b")
         ends = {}
@@ -370,7 +373,7 @@ class Block:
             bottom = row.gate_offsets[net] - landing / 2
             on = [(row.x0 + g.x, max(g.l, landing)) for g in row.gates if not g.dummy and g.unit.gate == net]
             off = [(row.x0 + g.x, g.l) for g in row.gates
-                   if (g.dummy or g.unit.gate != net) and bottom - self._gate_end(row, g) < space - 1e-9]
+                   if (g.dummy or g.unit.gate != net) and bottom - self.gate_end(row, g) < space - 1e-9]
             ends[row.gates_up] = (on, off)
         for (on, _), (other_on, other_off) in ((ends[True], ends[False]), (ends[False], ends[True])):
             for x, width in on:
@@ -385,53 +388,29 @@ class Block:
                     return False
         return True
 
-    def _gate_end(self, row, gate):
+    def gate_end(self, row, gate):
         """How far from the base a gate's poly reaches towards the gate tracks."""
         if gate.dummy:
-            return gate.height + self.endcap
-        return row.gate_offsets[gate.unit.gate] + max(GATE_TRACK, self.pad) / 2
+            return gate.height + self.spacing.endcap
+        return row.gate_offsets[gate.unit.gate] + self.spacing.landing / 2
 
-    def join(self, net, xs, y):
-        """A Metal4 bar at height `y` joining the Metal3 straps of `net` at `xs`."""
-        kit, cell = self.kit, self.cell
-        left, right = min(xs) - STRAP / 2, max(xs) + STRAP / 2
-        draw.rect(kit, cell, "Metal4.drawing", left, y - STRAP / 2, right, y + STRAP / 2)
-        for x in xs:
-            if not any(abs(sx - x) < 1e-6 and low <= y - STRAP / 2 and y + STRAP / 2 <= high
-                       for sx, low, high in self.straps.get(net, [])):
-                raise ParameterError("net", net, f"has no strap at x = {x:.3f} that reaches y = {y:.3f}")
-            draw.vias(kit, cell, "Metal3", db.DBox(x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2))
 
-    def centroid(self, device, rows=None):
-        """The mean gate centre of a device's fingers, weighted by gate area."""
-        total = sx = sy = 0.0
-        for row in rows or self.rows:
-            for gate in row.gates:
-                if gate.dummy or gate.unit.device != device:
-                    continue
-                area = gate.l * gate.height
-                total += area
-                sx += area * (row.x0 + gate.x)
-                sy += area * row.y(gate.height / 2)
-        if not total:
-            raise ParameterError("device", device, "has no finger in these rows")
-        return sx / total, sy / total
+class Painter:
+    """Draws placed rows: fingers, gates and strips onto their tracks, and the dummies' ties."""
 
-    def draw_rows(self, rows=None):
-        for row in rows or self.rows:
-            self._draw_row(row)
-
-    def _reach(self, row, kind, net, x):
-        """Note a connection at `x` to a track of `row`; a gate track shared with the row below is that row's."""
-        self.reach.setdefault((id(_owner(row, kind, net)), kind, net), []).append(x)
+    def __init__(self, kit, cell, spacing, wiring):
+        self.kit = kit
+        self.cell = cell
+        self.spacing = spacing
+        self.wiring = wiring
 
     def _rect(self, layer, row, x1, u1, x2, u2):
         y1, y2 = row.y(u1), row.y(u2)
         return draw.rect(self.kit, self.cell, layer, row.x0 + x1, min(y1, y2), row.x0 + x2, max(y1, y2))
 
-    def _draw_row(self, row):
+    def draw(self, row):
         kit, cell = self.kit, self.cell
-        pad = self.pad
+        pad = self.spacing.pad
         for gate in row.gates:
             finger = gate.finger
             origin_x = row.x0 + row.strips[gate.left].x - finger.source.center().x
@@ -441,7 +420,7 @@ class Block:
         # gates
         for gate in row.gates:
             if gate.dummy:
-                self._tie(row, gate)
+                self.tie(row, gate)
                 continue
             u = row.gate_offsets[gate.unit.gate]
             self._rect("GatPoly.drawing", row, gate.x - gate.l / 2, gate.height, gate.x + gate.l / 2, u)
@@ -450,7 +429,7 @@ class Block:
             box = db.DBox(row.x0 + gate.x - pad / 2, y - pad / 2, row.x0 + gate.x + pad / 2, y + pad / 2)
             draw.rect(kit, cell, "Metal1.drawing", box.left, box.bottom, box.right, box.top)
             draw.vias(kit, cell, "Metal1", box)
-            self._reach(row, "gate", gate.unit.gate, row.x0 + gate.x)
+            self.wiring.note(row, "gate", gate.unit.gate, row.x0 + gate.x)
 
         # strips onto their tracks
         for strip in row.strips:
@@ -469,18 +448,19 @@ class Block:
             y = row.y(u)
             box = db.DBox(row.x0 + strip.x - pad / 2, y - pad / 2, row.x0 + strip.x + pad / 2, y + pad / 2)
             draw.vias(kit, cell, "Metal1", box)
-            self._reach(row, "sd", strip.net, row.x0 + strip.x)
+            self.wiring.note(row, "sd", strip.net, row.x0 + strip.x)
 
-    def _tie(self, row, gate):
+    def tie(self, row, gate):
         """Gate and outer strip of a dummy joined to its inner strip on Metal1 below the base."""
-        kit, cell = self.kit, self.cell
+        kit = self.kit
         strips = (row.strips[gate.left], row.strips[gate.right])
-        near, far = self.tie_contact
+        near, far = self.spacing.tie_contact
+        depth = self.spacing.tie_depth
         contact = kit.rule("Cnt_a")
         enclosure = kit.rule("Cnt_d")
         landing = max(gate.l, contact + 2 * enclosure)
-        self._rect("GatPoly.drawing", row, gate.x - gate.l / 2, -self.tie_depth, gate.x + gate.l / 2, 0.0)
-        self._rect("GatPoly.drawing", row, gate.x - landing / 2, -self.tie_depth, gate.x + landing / 2, -near + enclosure)
+        self._rect("GatPoly.drawing", row, gate.x - gate.l / 2, -depth, gate.x + gate.l / 2, 0.0)
+        self._rect("GatPoly.drawing", row, gate.x - landing / 2, -depth, gate.x + landing / 2, -near + enclosure)
         self._rect("Cont.drawing", row, gate.x - contact / 2, -far, gate.x + contact / 2, -near)
         half = gate.finger.source.width() / 2
         self._rect("Metal1.drawing", row, strips[0].x - half, -(far + kit.rule("M1_c1")), strips[1].x + half, 0.0)
@@ -494,17 +474,30 @@ class Block:
         top = max(row.top for row in rows)
         return draw.rect(self.kit, self.cell, "pSD.drawing", left, bottom, right, top)
 
-    def track_heights(self, net, rows=None):
+
+class Wiring:
+    """Metal2 tracks between their outermost connections, and the straps and bars that join them."""
+
+    def __init__(self, kit, cell):
+        self.kit = kit
+        self.cell = cell
+        self.reach = {}
+        self.straps = {}
+
+    def note(self, row, kind, net, x):
+        """Note a connection at `x` to a track of `row`; a gate track shared with the row below is that row's."""
+        self.reach.setdefault((id(_owner(row, kind, net)), kind, net), []).append(x)
+
+    def track_heights(self, net, rows):
         heights = []
-        for row in rows or self.rows:
+        for row in rows:
             if net in row.sd_offsets:
                 heights.append((row, "sd", row.y(row.sd_offsets[net])))
             if net in row.gate_offsets:
                 heights.append((row, "gate", row.y(row.gate_offsets[net])))
         return heights
 
-    def strap(self, net, x, rows=None, bottom=None, top=None, label=False):
-        """A vertical Metal3 strap of `net` at `x`, with a via onto every track of that net in `rows`."""
+    def strap(self, net, x, rows, bottom=None, top=None, label=False):
         heights = self.track_heights(net, rows)
         if not heights and (bottom is None or top is None):
             raise ParameterError("net", net, "has no track to strap")
@@ -514,7 +507,7 @@ class Block:
         draw.rect(self.kit, self.cell, "Metal3.drawing", x - STRAP / 2, low, x + STRAP / 2, high)
         drawn = set()
         for row, kind, y in heights:
-            self._reach(row, kind, net, x)
+            self.note(row, kind, net, x)
             if round(y, 4) in drawn:
                 continue
             drawn.add(round(y, 4))
@@ -527,9 +520,17 @@ class Block:
             draw.pin(self.kit, self.cell, "Metal3", db.DBox(x - STRAP / 2, y - width / 2, x + STRAP / 2, y + width / 2), net)
         return low, high
 
-    def spans(self, net, rows=None):
-        """For each track of `net` in `rows` that something already reaches, its leftmost and
-        rightmost connection; call it after draw_rows."""
+    def join(self, net, xs, y):
+        kit, cell = self.kit, self.cell
+        left, right = min(xs) - STRAP / 2, max(xs) + STRAP / 2
+        draw.rect(kit, cell, "Metal4.drawing", left, y - STRAP / 2, right, y + STRAP / 2)
+        for x in xs:
+            if not any(abs(sx - x) < 1e-6 and low <= y - STRAP / 2 and y + STRAP / 2 <= high
+                       for sx, low, high in self.straps.get(net, [])):
+                raise ParameterError("net", net, f"has no strap at x = {x:.3f} that reaches y = {y:.3f}")
+            draw.vias(kit, cell, "Metal3", db.DBox(x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2))
+
+    def spans(self, net, rows):
         spans = []
         for row, kind, _ in self.track_heights(net, rows):
             xs = self.reach.get((id(_owner(row, kind, net)), kind, net))
@@ -537,9 +538,8 @@ class Block:
                 spans.append((min(xs), max(xs)))
         return spans
 
-    def draw_tracks(self, rows=None):
-        """Each track, from its leftmost to its rightmost connection."""
-        for row in rows or self.rows:
+    def draw_tracks(self, rows):
+        for row in rows:
             for kind, offsets in (("sd", row.sd_offsets), ("gate", row.gate_offsets)):
                 width = SD_TRACK if kind == "sd" else GATE_TRACK
                 for net, u in offsets.items():
@@ -555,6 +555,107 @@ class Block:
                         low, high = low - short / 2, high + short / 2
                     draw.wire(self.kit, self.cell, "Metal2", (draw.snap(self.kit, low), y),
                               (draw.snap(self.kit, high), y), width)
+
+
+def _spacing(name):
+    return property(lambda block: getattr(block.spacing, name))
+
+
+class Block:
+    """Rows of one cell, placed in columns, with the straps that join them."""
+
+    # spacing figures, read only
+    gap = _spacing("gap")
+    row_space = _spacing("row_space")
+    pad = _spacing("pad")
+    gate_pitch = _spacing("gate_pitch")
+    tie_contact = _spacing("tie_contact")
+    tie_depth = _spacing("tie_depth")
+    endcap = _spacing("endcap")
+
+    def __init__(self, kit, layout, cell):
+        self.kit = kit
+        self.layout = layout
+        self.cell = cell
+        self.rows = []
+        self.spacing = Spacing(kit)
+        self.arranger = Arranger(kit, layout, self.spacing)
+        self.stacker = Stacker(kit, self.spacing)
+        self.wiring = Wiring(kit, cell)
+        self.painter = Painter(kit, cell, self.spacing, self.wiring)
+        self.fingers = self.arranger.fingers
+        self.reach = self.wiring.reach
+        self.straps = self.wiring.straps
+
+    def finger(self, model, w, l):
+        return self.arranger.finger(model, w, l)
+
+    def add_row(self, units, gates_up=True, dummies=True, sd_nets=None, gate_nets=None, space_below=None, ends=()):
+        """Queue a row and lay it out along x. `sd_nets` and `gate_nets` give the order of its
+        tracks, nearest the gates first; by default they follow the order of the units. `ends`
+        names the nets that the row should end on, where its dummies stand."""
+        self.arranger.check(units)
+        row = self.layout_row(units, gates_up, dummies, space_below, ends)
+        self.arranger.tracks(row, sd_nets, gate_nets)
+        self.rows.append(row)
+        return row
+
+    def layout_row(self, units, gates_up=True, dummies=True, space_below=None, ends=()):
+        """A row laid out along x, without queuing it; its gates give the centroids of a trial order."""
+        row = Row(list(units), gates_up, dummies, tuple(ends), None, None, space_below)
+        self.arranger.arrange(row)
+        return row
+
+    def stack(self, rows, x=0.0, y=0.0, width=None, align="centre"):
+        """Place `rows` upwards from `y` within `width` from `x`; returns the top of the last row.
+
+        A row whose gates face down onto a row whose gates face up shares their farthest gate
+        track when both name the same net there.
+        """
+        return self.stacker.stack(rows, x, y, width, align)
+
+    def draw_rows(self, rows=None):
+        for row in rows or self.rows:
+            self.painter.draw(row)
+
+    def implant(self, rows):
+        """One pSD box over PMOS rows and the gaps between them, which no PCell implant closes."""
+        return self.painter.implant(rows)
+
+    def track_heights(self, net, rows=None):
+        return self.wiring.track_heights(net, rows or self.rows)
+
+    def strap(self, net, x, rows=None, bottom=None, top=None, label=False):
+        """A vertical Metal3 strap of `net` at `x`, with a via onto every track of that net in `rows`."""
+        return self.wiring.strap(net, x, rows or self.rows, bottom, top, label)
+
+    def join(self, net, xs, y):
+        """A Metal4 bar at height `y` joining the Metal3 straps of `net` at `xs`."""
+        self.wiring.join(net, xs, y)
+
+    def spans(self, net, rows=None):
+        """For each track of `net` in `rows` that something already reaches, its leftmost and
+        rightmost connection; call it after draw_rows."""
+        return self.wiring.spans(net, rows or self.rows)
+
+    def draw_tracks(self, rows=None):
+        """Each track, from its leftmost to its rightmost connection."""
+        self.wiring.draw_tracks(rows or self.rows)
+
+    def centroid(self, device, rows=None):
+        """The mean gate centre of a device's fingers, weighted by gate area."""
+        total = sx = sy = 0.0
+        for row in rows or self.rows:
+            for gate in row.gates:
+                if gate.dummy or gate.unit.device != device:
+                    continue
+                area = gate.l * gate.height
+                total += area
+                sx += area * (row.x0 + gate.x)
+                sy += area * row.y(gate.height / 2)
+        if not total:
+            raise ParameterError("device", device, "has no finger in these rows")
+        return sx / total, sy / total
 
 
 def _owner(row, kind, net):
