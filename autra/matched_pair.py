@@ -19,7 +19,7 @@ from .source_pair import pattern
 TERMINALS = ("drain", "gate", "source")
 LETTERS = {"drain": "D", "gate": "G", "source": "S"}
 RING = {"n": "p", "p": "n"}
-RING_SPACE = 0.5
+RING_SPACE = 0.4
 
 
 def _number(name, value):

@@ -11,6 +11,7 @@ from .segments import Row, Segment, check_count, check_ring, check_size, cleanly
 JOINS = ("series", "parallel")
 NETS = (("A1", "A2"), ("B1", "B2"))
 SUBSTRATE = "SUB"
+RING_SPACE = 0.5
 
 # longest segment the schematic generator folds to
 LONGEST = 25.0
@@ -35,7 +36,7 @@ def _check_nets(nets, sub):
         raise ParameterError("sub", sub, "must be a net name")
 
 
-def check(kit, w, l, segments, join="series", nets=NETS, sub=SUBSTRATE, ring_width=None, ring_space=1.0):
+def check(kit, w, l, segments, join="series", nets=NETS, sub=SUBSTRATE, ring_width=None, ring_space=RING_SPACE):
     check_count(segments)
     if segments < 2 or segments % 2:
         raise ParameterError("segments", segments, "must be even and at least 2, so that both resistors share one centroid")
@@ -48,7 +49,7 @@ def check(kit, w, l, segments, join="series", nets=NETS, sub=SUBSTRATE, ring_wid
 
 
 def resistor_pair(kit, layout, w, l, segments, join="series", nets=NETS, sub=SUBSTRATE, name="resistor_pair",
-                  ring_width=None, ring_space=1.0):
+                  ring_width=None, ring_space=RING_SPACE):
     """Draw two rppd resistors of w x l um, each in `segments` segments, and return the new cell."""
     check(kit, w, l, segments, join, nets, sub, ring_width, ring_space)
     nets = tuple(tuple(ends) for ends in nets)

@@ -150,16 +150,18 @@ def mirror_rows(sizes, block):
     Returns the unit lists and the shift of the middle row against the outer ones. Where the
     rows hold M0 and M1 in one ratio, no shift moves M0 against M1, so the places of M0 are
     chosen for the least error and a space widens the break beside M0 in one row by what is
-    left of it.
+    left of it. Fingers of M0 and M1 of unequal widths cannot share a strip, so M0 then stands
+    on a diffusion of its own and each row breaks on both sides of it.
     """
     plan = mirror_plan(sizes)
+    breaks = 1 if sizes.sizes["M0"][0] == sizes.sizes["M1"][0] else 2
 
     def near_middle(count):
         return range(max(0, count // 2 - M0_SEARCH), min(count, count // 2 + M0_SEARCH) + 1)
 
     def moments(units):
         """Width, breaks, and area and first moment of M0 and of M1 about the row's centre."""
-        row = block.layout_row(units, ends=QUIET)
+        row = block.layout_row(units, ends=QUIET, centred=True)
         sums = {"M0": [0.0, 0.0], "M1": [0.0, 0.0]}
         for gate in row.gates:
             if gate.unit.device in sums:
@@ -186,35 +188,41 @@ def mirror_rows(sizes, block):
     best = None
     for places in itertools.product(*options):
         rows = [option[place] for option, place in zip(options, places)]
-        if any(row[1] > 1 for row in rows):
+        if any(row[1] > breaks for row in rows):
             continue
         shift = solve(rows)
         left = min(-rows[0][0] / 2, shift - rows[1][0] / 2, -rows[2][0] / 2)
         right = max(rows[0][0] / 2, shift + rows[1][0] / 2, rows[2][0] / 2)
         centre = sum(abs(place - counts[1] / 2) for place, counts in zip(places, plan))
-        key = (round(right - left, 2), round(abs(error(rows, shift)), 3), round(abs(shift), 2), centre)
+        # a centroid error that no shift cancels costs more than any width
+        key = (round(abs(error(rows, shift)), 2), round(right - left, 2), round(abs(shift), 2), centre)
         if best is None or key < best[0]:
             best = (key, places, rows)
     if best is None:
-        raise ParameterError("M1.ng", sizes.fingers("M1"), "no order of the mirror rows keeps each to one break")
+        raise ParameterError("M1.ng", sizes.fingers("M1"), f"no order of the mirror rows keeps each to {breaks} break(s)")
     _, places, rows = best
     pads = [None, None, None]
     left_over = error(rows, solve(rows))
     if abs(left_over) > 1e-3:
-        # the narrowest space that cancels what is left, on a side of M0 that breaks already
-        spaces = []
+        # a space beside M0 takes up what is left, shared equally by every row that can take one on a
+        # side that breaks already, so that no row grows by all of it
+        slopes = []
         for index, counts in enumerate(plan):
+            best = None
             for side in (-1, 1) if counts[0] else ():
                 padded = moments(mirror_units(sizes, counts, places[index], (side, 1.0)))
-                if padded[1] > 1:
+                if padded[1] > breaks:
                     continue
                 trial = rows[:index] + [padded] + rows[index + 1:]
-                moved = error(trial, solve(trial))
-                if abs(moved - left_over) > 1e-9 and -left_over / (moved - left_over) > 0:
-                    spaces.append((-left_over / (moved - left_over), index, side))
-        if spaces:
-            width, index, side = min(spaces)
-            pads[index] = (side, draw.snap(block.kit, width))
+                slope = error(trial, solve(trial)) - left_over
+                if slope * -left_over > 1e-12 and (best is None or abs(slope) > abs(best[0])):
+                    best = (slope, side)
+            if best:
+                slopes.append((index, *best))
+        if slopes:
+            width = draw.snap(block.kit, -left_over / sum(slope for _, slope, _ in slopes))
+            for index, _, side in slopes:
+                pads[index] = (side, width)
     units = [mirror_units(sizes, counts, place, pad) for counts, place, pad in zip(plan, places, pads)]
     return units, solve([moments(row) for row in units])
 
@@ -292,7 +300,8 @@ def floorplan(kit, layout, cell, sizes):
 
     # mirror rows, the middle one turned over
     units, shift = mirror_rows(sizes, block)
-    mirror = [block.add_row(row, gates_up=index != 1, sd_nets=["X", "VSS", "IBIAS"], gate_nets=["IBIAS"], ends=QUIET)
+    mirror = [block.add_row(row, gates_up=index != 1, sd_nets=["X", "VSS", "IBIAS"], gate_nets=["IBIAS"], ends=QUIET,
+                            centred=True)
               for index, row in enumerate(units)]
     for index, row in enumerate(mirror):
         row.shift = -row.width / 2 + (shift if index == 1 else 0.0)

@@ -71,6 +71,7 @@ class Gate:
     height: float
     finger: Finger
     dummy: bool = False
+    lift: float = 0.0
 
 
 @dataclass
@@ -79,6 +80,7 @@ class Strip:
     net: str
     height: float
     real: bool = False
+    lift: float = 0.0
 
 
 @dataclass
@@ -103,6 +105,7 @@ class Row:
     x0: float = 0.0
     base: float = 0.0
     shares_with: object = None
+    centred: bool = False
 
     def y(self, u):
         return self.base + u if self.gates_up else self.base - u
@@ -293,6 +296,12 @@ class Arranger:
         row.strips, row.gates = strips, gates
         row.width = strips[-1].x + half
         row.height = max(gate.height for gate in gates)
+        if row.centred:
+            # narrower fingers stand on the row's centre line, so that devices of unequal finger
+            # widths share a centroid in y
+            for gate in gates:
+                gate.lift = draw.snap(self.kit, (row.height - gate.height) / 2)
+                strips[gate.left].lift = strips[gate.right].lift = gate.lift
 
     def tracks(self, row, sd_nets, gate_nets):
         """Order the row's tracks and set their heights above the base."""
@@ -310,11 +319,11 @@ class Arranger:
         lowest = min(gate.height for gate in row.gates)
         base_side = spacing.tie_depth if row.dummies else spacing.endcap
         if span <= lowest + 1e-9:
-            start = (lowest + span) / 2 - SD_TRACK / 2
+            start = ((row.height if row.centred else lowest) + span) / 2 - SD_TRACK / 2
         elif span <= row.height + 1e-9:
             start = span - SD_TRACK / 2
         else:
-            start = -(base_side + spacing.row_space + SD_TRACK / 2)
+            start = -(spacing.row_space + SD_TRACK / 2)
         offsets = [start - index * SD_PITCH for index in range(count)]
         below = max(base_side, -(offsets[-1] - SD_TRACK / 2)) if offsets else base_side
         row.sd_offsets = {net: draw.snap(kit, offset) for net, offset in zip(row.sd_nets, offsets)}
@@ -391,7 +400,7 @@ class Stacker:
     def gate_end(self, row, gate):
         """How far from the base a gate's poly reaches towards the gate tracks."""
         if gate.dummy:
-            return gate.height + self.spacing.endcap
+            return gate.lift + gate.height + self.spacing.endcap
         return row.gate_offsets[gate.unit.gate] + self.spacing.landing / 2
 
 
@@ -414,7 +423,10 @@ class Painter:
         for gate in row.gates:
             finger = gate.finger
             origin_x = row.x0 + row.strips[gate.left].x - finger.source.center().x
-            origin_y = row.base - finger.active.bottom if row.gates_up else row.base - gate.height - finger.active.bottom
+            if row.gates_up:
+                origin_y = row.base + gate.lift - finger.active.bottom
+            else:
+                origin_y = row.base - gate.lift - gate.height - finger.active.bottom
             cell.insert(db.DCellInstArray(finger.cell.cell_index(), db.DTrans(db.DVector(origin_x, origin_y))))
 
         # gates
@@ -423,7 +435,7 @@ class Painter:
                 self.tie(row, gate)
                 continue
             u = row.gate_offsets[gate.unit.gate]
-            self._rect("GatPoly.drawing", row, gate.x - gate.l / 2, gate.height, gate.x + gate.l / 2, u)
+            self._rect("GatPoly.drawing", row, gate.x - gate.l / 2, gate.lift + gate.height, gate.x + gate.l / 2, u)
             y = row.y(u)
             draw.poly_contact(kit, cell, row.x0 + gate.x, y, gate.l)
             box = db.DBox(row.x0 + gate.x - pad / 2, y - pad / 2, row.x0 + gate.x + pad / 2, y + pad / 2)
@@ -437,13 +449,14 @@ class Painter:
                 continue
             u = row.sd_offsets[strip.net]
             half = row.gates[0].finger.source.width() / 2
-            low, high = min(0.0, u - pad / 2), max(strip.height, u + pad / 2)
-            if low < 0 or high > strip.height:
+            start, end = strip.lift, strip.lift + strip.height
+            low, high = min(start, u - pad / 2), max(end, u + pad / 2)
+            if low < start or high > end:
                 self._rect("Metal1.drawing", row, strip.x - half, low, strip.x + half, high)
             # a landing closer than the metal spacing to the strip's end runs on to it, leaving no notch
             space = kit.rule("M1_b")
-            bottom = 0.0 if 0 < u - pad / 2 < space else u - pad / 2
-            top = strip.height if 0 < strip.height - (u + pad / 2) < space else u + pad / 2
+            bottom = start if 0 < u - pad / 2 - start < space else u - pad / 2
+            top = end if 0 < end - (u + pad / 2) < space else u + pad / 2
             self._rect("Metal1.drawing", row, strip.x - pad / 2, bottom, strip.x + pad / 2, top)
             y = row.y(u)
             box = db.DBox(row.x0 + strip.x - pad / 2, y - pad / 2, row.x0 + strip.x + pad / 2, y + pad / 2)
@@ -459,11 +472,14 @@ class Painter:
         contact = kit.rule("Cnt_a")
         enclosure = kit.rule("Cnt_d")
         landing = max(gate.l, contact + 2 * enclosure)
-        self._rect("GatPoly.drawing", row, gate.x - gate.l / 2, -depth, gate.x + gate.l / 2, 0.0)
+        self._rect("GatPoly.drawing", row, gate.x - gate.l / 2, -depth, gate.x + gate.l / 2, gate.lift)
         self._rect("GatPoly.drawing", row, gate.x - landing / 2, -depth, gate.x + landing / 2, -near + enclosure)
         self._rect("Cont.drawing", row, gate.x - contact / 2, -far, gate.x + contact / 2, -near)
         half = gate.finger.source.width() / 2
-        self._rect("Metal1.drawing", row, strips[0].x - half, -(far + kit.rule("M1_c1")), strips[1].x + half, 0.0)
+        # a narrow finger's strips stop short of its diffusion's edge, so the tie reaches up into them
+        inset = gate.finger.source.bottom - gate.finger.active.bottom
+        reach = gate.lift + (inset + gate.finger.source.height() / 2 if inset > 1e-9 else 0.0)
+        self._rect("Metal1.drawing", row, strips[0].x - half, -(far + kit.rule("M1_c1")), strips[1].x + half, reach)
 
     def implant(self, rows):
         """One pSD box over PMOS rows and the gaps between them, which no PCell implant closes."""
@@ -590,19 +606,21 @@ class Block:
     def finger(self, model, w, l):
         return self.arranger.finger(model, w, l)
 
-    def add_row(self, units, gates_up=True, dummies=True, sd_nets=None, gate_nets=None, space_below=None, ends=()):
+    def add_row(self, units, gates_up=True, dummies=True, sd_nets=None, gate_nets=None, space_below=None, ends=(),
+                centred=False):
         """Queue a row and lay it out along x. `sd_nets` and `gate_nets` give the order of its
         tracks, nearest the gates first; by default they follow the order of the units. `ends`
-        names the nets that the row should end on, where its dummies stand."""
+        names the nets that the row should end on, where its dummies stand. A `centred` row stands
+        its narrower fingers on its centre line instead of on its base."""
         self.arranger.check(units)
-        row = self.layout_row(units, gates_up, dummies, space_below, ends)
+        row = self.layout_row(units, gates_up, dummies, space_below, ends, centred)
         self.arranger.tracks(row, sd_nets, gate_nets)
         self.rows.append(row)
         return row
 
-    def layout_row(self, units, gates_up=True, dummies=True, space_below=None, ends=()):
+    def layout_row(self, units, gates_up=True, dummies=True, space_below=None, ends=(), centred=False):
         """A row laid out along x, without queuing it; its gates give the centroids of a trial order."""
-        row = Row(list(units), gates_up, dummies, tuple(ends), None, None, space_below)
+        row = Row(list(units), gates_up, dummies, tuple(ends), None, None, space_below, centred=centred)
         self.arranger.arrange(row)
         return row
 
@@ -652,7 +670,7 @@ class Block:
                 area = gate.l * gate.height
                 total += area
                 sx += area * (row.x0 + gate.x)
-                sy += area * row.y(gate.height / 2)
+                sy += area * row.y(gate.lift + gate.height / 2)
         if not total:
             raise ParameterError("device", device, "has no finger in these rows")
         return sx / total, sy / total

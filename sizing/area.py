@@ -43,9 +43,17 @@ def _load_cache():
         return {}
 
 
+def _generators():
+    """A digest of the layout code, so that a cached area is redrawn when a generator changes."""
+    digest = hashlib.sha256()
+    for path in sorted((design.ROOT / "autra").glob("*.py")):
+        digest.update(path.name.encode() + path.read_bytes())
+    return digest.hexdigest()
+
+
 def drawn_area(cell, text):
-    """Bounding-box area in um2 of the cell drawn from `text`, built once for each distinct text."""
-    key = hashlib.sha256(f"{cell}\n{text}".encode()).hexdigest()
+    """Bounding-box area in um2 of the cell drawn from `text`, built once for each distinct text and layout code."""
+    key = hashlib.sha256(f"{cell}\n{text}\n{_generators()}".encode()).hexdigest()
     cache = _load_cache()
     if key in cache:
         return cache[key]

@@ -4,6 +4,9 @@ import sys
 
 import pytest
 
+from autra import build, groups, matched_pair, resistor_pair
+from autra.guard_ring import check_width
+
 from conftest import CASES, ROOT
 
 spec = importlib.util.spec_from_file_location("guard_rings", ROOT / "checks" / "guard_rings.py")
@@ -95,3 +98,31 @@ def test_command_exit_codes(kit, tmp_path):
     assert subprocess.run([sys.executable, script, str(good), str(bad)]).returncode == 1
     assert subprocess.run([sys.executable, script, str(tmp_path / "absent.gds")]).returncode == 2
     assert subprocess.run([sys.executable, script]).returncode == 2
+
+
+def _without_ring(kit, cell, inner, net, kind="p", width=None, label_side="bottom"):
+    width = check_width(kit, width)
+    return inner.enlarged(width, width)
+
+
+@pytest.mark.parametrize("cell", sorted(groups.GROUPS))
+def test_folder_group_passes_in_its_ring(kit, tmp_path, cell):
+    out = tmp_path / f"{cell}.gds"
+    build.build(cell, out)
+    passed, lines = guard_rings.check(out)
+    assert passed, lines
+    assert lines[-1].endswith("1 closed rings")
+
+
+@pytest.mark.parametrize("cell", sorted(groups.GROUPS))
+def test_folder_group_without_its_ring_fails(kit, tmp_path, monkeypatch, cell):
+    module = matched_pair if cell.startswith("matched_pair") else resistor_pair
+    monkeypatch.setattr(module, "add_ring", _without_ring)
+    out = tmp_path / f"{cell}.gds"
+    build.build(cell, out)
+    passed, lines = guard_rings.check(out)
+    assert not passed
+    fails = [line for line in lines if "FAIL" in line and "devices" not in line]
+    kind = "n+" if any(" pmos at " in line for line in fails) else "p+"
+    assert fails and all(f"outside any closed {kind} ring" in line for line in fails), lines
+    assert lines[-1].endswith("0 closed rings")

@@ -110,7 +110,6 @@ def test_bench_figures_at_typical(bench):
     assert figures["crossing_per_offset_t1"] * figures["crossing_per_offset_t3"] < 0
 
 
-@pytest.mark.xfail(reason="listed miss: the sizing study's boosters of 30 uA each draw 62.2 uA at typical", strict=False)
 def test_regulation_current_within_its_row_at_typical(bench):
     folder, output = bench
     assert 30 < readout.figures(output, folder)["readout_ua"] < 60

@@ -46,15 +46,7 @@ def test_m0_spread_one_finger_a_row(kit, layout):
         assert [gate.unit.device for gate in row.gates].count("M0") == 1
 
 
-# A listed miss: the mirror rows keep M0 and M1 on one centroid only while their fingers are equally wide.
-# The sizing study widened M1's fingers to 10.8 um against M0's 10 um, and the drawn centroids now lie
-# 11.6 um apart; the generator or the study's lever must change with the folder's layout.
-UNEQUAL_MIRROR = pytest.mark.xfail(reason="listed miss: M0 and M1 off one centroid with unequal finger widths",
-                                   strict=False)
-
-
-@pytest.mark.parametrize("first, second", [pytest.param("M0", "M1", marks=UNEQUAL_MIRROR), ("MN1", "MN2"),
-                                           ("MP1", "MP2"), ("MPL1", "MPL2")])
+@pytest.mark.parametrize("first, second", [("M0", "M1"), ("MN1", "MN2"), ("MP1", "MP2"), ("MPL1", "MPL2")])
 def test_matched_devices_share_a_centroid(kit, layout, first, second):
     plan = _plan(kit, layout)
     one, other = plan.block.centroid(first), plan.block.centroid(second)
@@ -62,9 +54,25 @@ def test_matched_devices_share_a_centroid(kit, layout, first, second):
 
 
 def test_mirror_shares_its_strips(kit, layout):
-    # one break a row, where the lone drain of M0 meets that of M1
+    # M0's fingers are narrower than M1's, so M0 stands alone and M1 is one diffusion on either side of it
     for row in _plan(kit, layout).mirror:
+        assert row.breaks == 2
+        islands = [{gate.unit.device for gate in row.gates if not gate.dummy and first <= gate.left and gate.right <= last}
+                   for first, last in row.islands()]
+        assert islands == [{"M1"}, {"M0"}, {"M1"}]
+
+
+def test_mirror_of_equal_fingers_breaks_once(kit, layout):
+    equal = sizes()
+    equal["M1"] = (390.0, 1.2, 39)
+    for row in _plan(kit, layout, equal).mirror:
         assert row.breaks == 1
+
+
+def test_mirror_centres_narrower_fingers_on_the_row(kit, layout):
+    for row in _plan(kit, layout).mirror:
+        lifts = {gate.unit.device: gate.lift for gate in row.gates if not gate.dummy}
+        assert lifts == {"M0": pytest.approx(0.4), "M1": 0.0}
 
 
 def _island(row, gate):
@@ -91,14 +99,12 @@ def test_folding_nodes_on_one_axis(kit, layout):
     assert min(row.bottom for row in plan.amplifier) >= max(row.top for row in plan.mirror)
 
 
-@UNEQUAL_MIRROR
 def test_dummy_mirror_shares_a_centroid(kit, layout):
     sheet = schematic.read(ROOT / "cells" / "rgc_source_dummy.spice", "rgc_source_dummy")
     plan = _plan(kit, layout, {name: build._size(sheet, sheet.instance(name)) for name in rgc.DEVICES})
     assert plan.block.centroid("M0") == pytest.approx(plan.block.centroid("M1"), abs=0.01)
 
 
-@UNEQUAL_MIRROR
 def test_other_finger_counts_draw(kit, layout):
     # a quarter-size amplifier under the same M0 and M1
     small = sizes()

@@ -193,3 +193,33 @@ def test_straps_of_other_nets_keep_their_space():
 def test_straps_without_room_refused():
     with pytest.raises(ParameterError, match=r"straps='B': no place"):
         rows.legalize([("A", 0.0, 0.0, 10.0, 1.0), ("B", 0.0, 0.0, 10.0, 1.0)], -0.5, 0.5)
+
+
+def test_centred_row_stands_narrower_fingers_on_its_centre_line(block):
+    row = block.add_row([nmos("G", "S", "DA", w=4.0, device="A"), nmos("G", "S", "DB", w=3.0, device="B")], centred=True)
+    lifts = {gate.unit.device: gate.lift for gate in row.gates}
+    assert lifts["A"] == 0.0 and lifts["B"] == pytest.approx(0.5)
+    block.stack([row])
+    assert block.centroid("A")[1] == pytest.approx(block.centroid("B")[1])
+
+
+def test_base_row_keeps_every_finger_on_its_base(block):
+    row = block.add_row([nmos("G", "S", "DA", w=4.0), nmos("G", "S", "DB", w=3.0)])
+    assert {gate.lift for gate in row.gates} == {0.0}
+
+
+def test_narrow_dummy_is_tied_into_its_strips(kit, layout, block):
+    # the PCell's strips of a 0.25 um finger stop short of its diffusion's edge
+    row = block.add_row([nmos("G", "S", "D", w=0.25, l=2.0)], sd_nets=["S", "D"])
+    block.stack([row])
+    block.draw_rows()
+    block.strap("S", row.left + 1.0)
+    block.strap("D", row.right - 1.0)
+    block.draw_tracks()
+    metal = db.Region(block.cell.begin_shapes_rec(kit.layer(layout, "Metal1.drawing"))).merged()
+    for gate in (row.gates[0], row.gates[-1]):
+        outer = row.strips[gate.left if gate is row.gates[0] else gate.right]
+        point = db.DPoint(row.x0 + outer.x, row.y(gate.finger.source.center().y - gate.finger.active.bottom))
+        tie = db.DPoint(row.x0 + gate.x, row.y(-block.tie_contact[1]))
+        pieces = [p for p in metal.each() if p.inside(point.to_itype(layout.dbu)) or p.inside(tie.to_itype(layout.dbu))]
+        assert len(pieces) == 1

@@ -1,9 +1,10 @@
 import math
 
+import klayout.db as db
 import pytest
 
 from autra import schematic
-from sizing import design, report, score, sensitivity
+from sizing import area, design, report, score, sensitivity
 
 from conftest import ROOT
 
@@ -352,3 +353,19 @@ def test_the_frontier_takes_the_best_bandwidth_within_each_level():
         assert found["3.6"]["any"]["trial"] == 2 and found["3.6"]["others_hold"]["trial"] == 0
         assert found["4.0"]["any"]["trial"] == 1 and found["4.0"]["others_hold"]["trial"] == 0
     assert report.frontier(rows[3:])["4.5"] == {"any": None, "others_hold": None}
+
+
+def test_cached_area_is_redrawn_when_the_layout_code_changes(tmp_path, monkeypatch):
+    drawn = []
+
+    def fake_build(cell, out, cells_dir=None):
+        drawn.append(cell)
+        return db.DBox(0, 0, 10, 10 + len(drawn))
+
+    monkeypatch.setattr(area, "_cache_path", lambda: tmp_path / "area_cache.json")
+    monkeypatch.setattr(area, "build", fake_build)
+    assert area.drawn_area("rgc_source", "text") == pytest.approx(110)
+    assert area.drawn_area("rgc_source", "text") == pytest.approx(110)
+    monkeypatch.setattr(area, "_generators", lambda: "another generator")
+    assert area.drawn_area("rgc_source", "text") == pytest.approx(120)
+    assert drawn == ["rgc_source", "rgc_source"]
