@@ -51,18 +51,11 @@ def check(kit, w, l, fingers):
     return round(finger / step) * step
 
 
-def source_pair(kit, layout, w, l, fingers, name="source_pair", ring_width=None, ring_space=1.0):
-    """Draw the pair: w and l in um per device, `fingers` per device, and return the new cell."""
-    finger = check(kit, w, l, fingers)
-    check_width(kit, ring_width)
-    least_space = 2 * implant_margin(kit, "p")
-    if ring_space + 1e-9 < least_space:
-        raise ParameterError("ring_space", ring_space, f"below {least_space} um, which keeps the ring's pSD off the devices")
-
+def plan(kit, layout, cell, finger, l, fingers):
+    """The pair's two rows in a Block of `cell`, stacked but not drawn."""
     def unit(letter):
         return Unit(MODEL, finger, l, "G" + letter, "S", "D" + letter, device="M" + letter)
 
-    cell = layout.create_cell(name)
     block = Block(kit, layout, cell)
     upper = pattern(fingers)
     lower = ["B" if letter == "A" else "A" for letter in upper]
@@ -73,6 +66,20 @@ def source_pair(kit, layout, w, l, fingers, name="source_pair", ring_width=None,
             block.add_row([unit(letter) for letter in upper], gates_up=False,
                           sd_nets=["DB", "S", "DA"], gate_nets=["GB", "GA"])]
     block.stack(rows)
+    return block
+
+
+def source_pair(kit, layout, w, l, fingers, name="source_pair", ring_width=None, ring_space=1.0):
+    """Draw the pair: w and l in um per device, `fingers` per device, and return the new cell."""
+    finger = check(kit, w, l, fingers)
+    check_width(kit, ring_width)
+    least_space = 2 * implant_margin(kit, "p")
+    if ring_space + 1e-9 < least_space:
+        raise ParameterError("ring_space", ring_space, f"below {least_space} um, which keeps the ring's pSD off the devices")
+
+    cell = layout.create_cell(name)
+    block = plan(kit, layout, cell, finger, l, fingers)
+    rows = block.rows
     block.draw_rows()
 
     # metal3 straps, mirrored about the centre

@@ -660,3 +660,12 @@ to ``nproc``).
    * - 2026-12-21
      - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone: install, 429 unit tests (3 listed misses) with the study's CI form and its 30-sample comparison, guard-ring check and the sign-off run with seven faults (faults check 26 s; commit 1105af2)
      - 452.6 s
+   * - 2026-12-21
+     - ``signoff run signoff/folder.toml -j 6`` alone on commit f4b5f47: seven cells, the folder's schematic at the chosen point, seven faults
+     - 423.8 s
+   * - 2026-12-21
+     - ``signoff sim signoff/folder.toml dc ac settle readout powerup folder_op --schematic -j 3`` on commit 88edeab (the matched pairs in even finger counts), 210 mismatch runs of dc
+     - 319.5 s
+   * - 2026-12-21
+     - ``signoff run signoff/folder.toml -j 7`` alone on commit 060f4ea: seventeen cells with the ten matched groups, seven faults (drc, lvs and pex 14 s, spec 325 s, faults 27 s)
+     - 353.2 s

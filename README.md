@@ -10,10 +10,14 @@ Autra is a library of analog layout primitives for the IHP SG13G2 1.2 V devices.
 | guard_ring | `autra/guard_ring.py` | a closed ring of p+ tap on the substrate, or of n+ tap in NWell, joined by Metal1 and labelled with its net |
 | resistor_string | `autra/resistor_string.py` | equal rppd segments in one row with a dummy at each end, inside a p+ ring |
 | rgc_source | `autra/rgc_source.py` | regulated-cascode tail current source with a folded-cascode error amplifier, on shared-diffusion rows, in p+ and n+ rings |
+| matched_pair | `autra/matched_pair.py` | two sg13_lv_nmos or two sg13_lv_pmos on one common centroid in two rows on shared diffusion, each terminal shared or separate, in a p+ ring or an n+ ring in NWell |
+| resistor_pair | `autra/resistor_pair.py` | two rppd resistors interdigitated in one row of equal segments, in series or in parallel, with a dummy at each end, inside a p+ ring |
 
 The folder's dummy source, `rgc_source_dummy`, is a size variant of rgc_source drawn by the same generator, with the fingers of M1 narrower so that it cancels the far pair's residue on FP. Its tail benches are written from those of rgc_source by `python3 benches/make_dummy_decks.py`.
 
-Both MOS primitives are laid out by the row code in `autra/rows.py`, which turns the fingers of each row so that neighbours share their source and drain strips.
+The MOS primitives are laid out by the row code in `autra/rows.py`, which turns the fingers of each row so that neighbours share their source and drain strips. resistor_string and resistor_pair share the segment code in `autra/segments.py`.
+
+The folder's other matched groups (MB, MC, the boosters and their sinks, the shift sinks, the servo's input pair and its loads, and the load, shift and damping resistors) are cells of their own, `matched_pair_*` and `resistor_pair_*`, each signed off alone at the folder's sizes. Their schematics hold the two device lines of `cells/folder.spice` and are written from it by `python3 -m autra.groups`; `make` reruns it when the folder's schematic changes, and a unit test fails when one is stale.
 
 The benches in `benches/` are plain ngspice decks that `signoff` runs over the corners of the specification. Figures that one `.meas` line cannot give are computed by `autra/measure.py` from the data a deck writes. The rgc_op deck runs on a copy of rgc_source whose loop is cut at the gate of M2, which `python3 -m autra.loop` makes from the netlist under test, schematic or extracted. In the same way, the readout deck runs on a copy of the folder whose booster and servo loops are cut, made by `python3 -m autra.readout`. `python3 -m autra.unregulated OUT` writes the folder without its readout regulation at the same sizes, which `signoff sim` takes with `-D folder_schematic=OUT`. The documents in `doc/` describe the primitives, the design review and the run times.
 
