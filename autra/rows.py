@@ -28,6 +28,7 @@ STRAP = 0.5
 STRAP_PITCH = 1.0
 DUMMY_LENGTH = 1.0
 TYPES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+ALIGNS = {"left": 0.0, "centre": 0.5, "right": 1.0}
 
 
 @dataclass
@@ -347,12 +348,14 @@ class Stacker:
         self.spacing = spacing
 
     def stack(self, rows, x=0.0, y=0.0, width=None, align="centre"):
+        if align not in ALIGNS:
+            raise ParameterError("align", align, f"must be one of {', '.join(ALIGNS)}")
         widest = max(row.width for row in rows) if width is None else width
         previous = None
         for index, row in enumerate(rows):
             space = row.space_below if row.space_below is not None else (0.0 if index == 0 else self.spacing.row_space)
             slack = widest - row.width
-            offset = {"centre": slack / 2, "left": 0.0, "right": slack}[align]
+            offset = slack * ALIGNS[align]
             row.x0 = draw.snap(self.kit, x + offset + row.shift)
             row.shares_with = None
             if row.space_below is None and self.shares_track(previous, row):
@@ -620,6 +623,7 @@ class Block:
 
     def layout_row(self, units, gates_up=True, dummies=True, space_below=None, ends=(), centred=False):
         """A row laid out along x, without queuing it; its gates give the centroids of a trial order."""
+        self.arranger.check(units)
         row = Row(list(units), gates_up, dummies, tuple(ends), None, None, space_below, centred=centred)
         self.arranger.arrange(row)
         return row

@@ -223,3 +223,14 @@ def test_narrow_dummy_is_tied_into_its_strips(kit, layout, block):
         tie = db.DPoint(row.x0 + gate.x, row.y(-block.tie_contact[1]))
         pieces = [p for p in metal.each() if p.inside(point.to_itype(layout.dbu)) or p.inside(tie.to_itype(layout.dbu))]
         assert len(pieces) == 1
+
+
+def test_unknown_alignment_refused(block):
+    row = block.add_row([nmos("G", "S", "D")])
+    with pytest.raises(ParameterError, match="align='middle': must be one of"):
+        block.stack([row], align="middle")
+
+
+def test_trial_row_of_no_units_refused(block):
+    with pytest.raises(ParameterError, match="a row needs at least one unit"):
+        block.layout_row([rows.Space(1.0)])
