@@ -53,7 +53,7 @@ def check(kit, model, w, l, fingers, shared):
     if abs(round(finger / step) * step - finger) > 1e-9:
         raise ParameterError("w", w, f"the finger width w/fingers = {finger:.4g} um is not a multiple of "
                                      f"{step * 1000:.0f} nm")
-    least_w = kit.rule("Act_a") if "Act_a" in kit.rules else 0.15
+    least_w = kit.rule("Act_a")
     if finger + 1e-9 < least_w:
         raise ParameterError("w", w, f"the finger width w/fingers = {finger:.4g} um is below {least_w} um")
     return models[0], round(finger / step) * step, l

@@ -603,6 +603,11 @@ the new cells, because the sizing study's writer, the readout bench's cut copy a
 ``autra.unregulated`` all edit or cut named device lines of that one schematic, and the
 folder's LVS flattens the layout's cells anyway.
 
+The averaging devices XMAP and XMAN (PMOS 0.15/2 um, one finger each) are the one matched
+group of the readout that is not a cell yet. Two fingers at the same W would be 0.075 um
+wide, below the least width of 0.15 um, so the pair cannot be split over two rows at its
+size. It is left for the folder's layout, where its size or form must change.
+
 A matched pair splits each device's fingers over two rows, so five pairs took an even
 finger count at the same W and L (commit 88edeab): MC 3 to 4, the booster sinks 5 to 6,
 and the shift sinks, the servo's input pair and its mirror loads 1 to 2. The sizing

@@ -97,6 +97,7 @@ def _nothing_drawn(layout, before):
     ({"fingers": 1, "w": 6.0}, r"fingers=1: must be an integer of at least 2"),
     ({"fingers": 4.0}, r"fingers=4.0: must be an integer"),
     ({"w": 18.02, "fingers": 4}, r"w=18.02: the finger width w/fingers = 4.505 um is not a multiple of 10 nm"),
+    ({"w": 0.28, "fingers": 2}, r"w=0.28: the finger width w/fingers = 0.14 um is below 0.15 um"),
     ({"l": 0.12}, r"l=0.12: below the least channel length"),
     ({"l": 0.145}, r"l=0.145: not a multiple of 10 nm"),
     ({"model": ("sg13_lv_nmos", "sg13_lv_pmos")}, r"model=.*must be of one kind"),
@@ -116,7 +117,7 @@ def test_bad_input_refused_and_nothing_drawn(kit, layout, change, message):
 
 
 def test_limits_just_inside_are_drawn(kit, layout):
-    assert mp.matched_pair(kit, layout, "sg13_lv_nmos", 0.6, 0.13, 2, name="least") is not None
+    assert mp.matched_pair(kit, layout, "sg13_lv_nmos", 0.3, 0.13, 2, name="least") is not None
 
 
 @pytest.mark.parametrize("case, message", [
