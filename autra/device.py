@@ -28,3 +28,24 @@ def _bbox(kit, cell, layer):
     if box.empty():
         raise ParameterError("w", None, f"the PCell {cell.name} drew no {layer}")
     return box
+
+
+def check_size(kit, w, l, fingers, least_finger=None, why=""):
+    """The finger width of a device of w/l um in `fingers` fingers, or ParameterError: w/fingers and l
+    on the 10 nm grid, l at least the kit's least channel length, and each finger at least
+    `least_finger` um (the kit's least diffusion width by default)."""
+    step = 2 * kit.grid
+    least_l = kit.rule("Gat_a1")
+    if not l + 1e-9 >= least_l:
+        raise ParameterError("l", l, f"below the least channel length, {least_l} um")
+    if abs(round(l / step) * step - l) > 1e-9:
+        raise ParameterError("l", l, f"not a multiple of {step * 1000:.0f} nm, so the gate would not centre on the grid")
+    finger = w / fingers
+    if abs(round(finger / step) * step - finger) > 1e-9:
+        raise ParameterError("w", w, f"the finger width w/fingers = {finger:.4g} um is not a multiple of "
+                                     f"{step * 1000:.0f} nm, and the PCell would draw it without contacts")
+    least = kit.rule("Act_a") if least_finger is None else least_finger
+    if finger + 1e-9 < least:
+        raise ParameterError("w", w, f"the finger width w/fingers = {finger:.4g} um is below {least} um"
+                                     + (f", {why}" if why else ""))
+    return round(finger / step) * step

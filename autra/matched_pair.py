@@ -11,6 +11,7 @@ carries the body. A terminal on the body's net is strapped down to the ring.
 import klayout.db as db
 
 from . import draw
+from .device import check_size
 from .guard_ring import add_ring, check_width, implant_margin
 from .kit import ParameterError
 from .rows import SD_TRACK, STRAP, STRAP_PITCH, TYPES, Block, Unit
@@ -43,20 +44,7 @@ def check(kit, model, w, l, fingers, shared):
     if fingers % 2:
         raise ParameterError("fingers", fingers, "is odd, so the two rows cannot hold half of each device's fingers")
     w, l = _number("w", w), _number("l", l)
-    step = 2 * kit.grid
-    least_l = kit.rule("Gat_a1")
-    if l + 1e-9 < least_l:
-        raise ParameterError("l", l, f"below the least channel length, {least_l} um")
-    if abs(round(l / step) * step - l) > 1e-9:
-        raise ParameterError("l", l, f"not a multiple of {step * 1000:.0f} nm")
-    finger = w / fingers
-    if abs(round(finger / step) * step - finger) > 1e-9:
-        raise ParameterError("w", w, f"the finger width w/fingers = {finger:.4g} um is not a multiple of "
-                                     f"{step * 1000:.0f} nm")
-    least_w = kit.rule("Act_a")
-    if finger + 1e-9 < least_w:
-        raise ParameterError("w", w, f"the finger width w/fingers = {finger:.4g} um is below {least_w} um")
-    return models[0], round(finger / step) * step, l
+    return models[0], check_size(kit, w, l, fingers), l
 
 
 def port_nets(shared, nets=None):

@@ -12,6 +12,7 @@ import klayout.db as db
 
 from . import draw
 from .guard_ring import add_ring, check_width, implant_margin
+from .device import check_size
 from .kit import ParameterError
 from .rows import SD_PITCH, SD_TRACK, STRAP, STRAP_PITCH, Block, Unit
 
@@ -34,21 +35,7 @@ def check(kit, w, l, fingers):
         raise ParameterError("fingers", fingers, "must be an integer of at least 2")
     if fingers % 2:
         raise ParameterError("fingers", fingers, "must be even, because each row holds half of each device's fingers")
-    step = 2 * kit.grid
-    least_l = kit.rule("Gat_a1")
-    if not l + 1e-9 >= least_l:
-        raise ParameterError("l", l, f"below the least channel length of sg13_lv_nmos, {least_l} um")
-    if abs(round(l / step) * step - l) > 1e-9:
-        raise ParameterError("l", l, f"not a multiple of {step * 1000:.0f} nm, so the gate would not centre on the grid")
-    finger = w / fingers
-    if abs(round(finger / step) * step - finger) > 1e-9:
-        raise ParameterError("w", w, f"the finger width w/fingers = {finger:.4g} um is not a multiple of "
-                                     f"{step * 1000:.0f} nm, and the PCell would draw it without contacts")
-    least_w = minimum_finger_width()
-    if finger + 1e-9 < least_w:
-        raise ParameterError("w", w, f"the finger width w/fingers = {finger:.4g} um is below {least_w} um, "
-                                     "the least that takes the three Metal2 tracks across the channel")
-    return round(finger / step) * step
+    return check_size(kit, w, l, fingers, minimum_finger_width(), "the least that takes the three Metal2 tracks across the channel")
 
 
 def plan(kit, layout, cell, finger, l, fingers):

@@ -12,24 +12,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-
-class Unreadable(Exception):
-    pass
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise Unreadable(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Unreadable(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise Unreadable(f"{path}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
+# the guard-ring check, beside this script, reads a GDS file the same way
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from guard_rings import Unreadable, _read as read  # noqa: E402
 
 
 def compare(path_a, path_b):
