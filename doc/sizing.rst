@@ -669,3 +669,6 @@ to ``nproc``).
    * - 2026-12-21
      - ``signoff run signoff/folder.toml -j 7`` alone on commit 060f4ea: seventeen cells with the ten matched groups, seven faults (drc, lvs and pex 14 s, spec 325 s, faults 27 s)
      - 353.2 s
+   * - 2026-12-21
+     - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone: install, 633 unit tests, guard-ring check over seventeen cells and the sign-off run with seven faults (commit f622112), while other runs shared the machine
+     - 586.3 s
