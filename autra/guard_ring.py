@@ -32,6 +32,17 @@ def check_width(kit, width):
     return width
 
 
+def check_space(kit, space, least, why):
+    """A ring's clearance from what it encloses; one below `least` um or off the grid raises ParameterError."""
+    if isinstance(space, bool) or not isinstance(space, (int, float)):
+        raise ParameterError("ring_space", space, "must be a number in um")
+    if space + 1e-9 < least:
+        raise ParameterError("ring_space", space, f"below {least} um, {why}")
+    if abs(draw.snap(kit, space) - space) > 1e-9:
+        raise ParameterError("ring_space", space, f"not on the {kit.grid} um grid")
+    return space
+
+
 def add_ring(kit, cell, inner, net, kind="p", width=None, label_side="bottom"):
     """Draw a ring around the box `inner` (um) into `cell`, and return its outer box.
 

@@ -12,7 +12,7 @@ import klayout.db as db
 
 from . import draw
 from .device import check_size
-from .guard_ring import add_ring, check_width, implant_margin
+from .guard_ring import add_ring, check_space, check_width, implant_margin
 from .kit import ParameterError
 from .rows import SD_TRACK, STRAP, STRAP_PITCH, TYPES, Block, Unit
 from .source_pair import pattern
@@ -104,9 +104,7 @@ def matched_pair(kit, layout, model, w, l, fingers, shared=(), nets=None, body="
     model, finger, l = check(kit, model, w, l, fingers, tuple(shared))
     nets = port_nets(tuple(shared), nets)
     ring_width = check_width(kit, ring_width)
-    least_space = 2 * implant_margin(kit, "p")
-    if isinstance(ring_space, bool) or not isinstance(ring_space, (int, float)) or ring_space + 1e-9 < least_space:
-        raise ParameterError("ring_space", ring_space, f"below {least_space} um, which keeps the ring's implant off the devices")
+    check_space(kit, ring_space, 2 * implant_margin(kit, "p"), "which keeps the ring's implant off the devices")
     if not isinstance(body, str) or not body:
         raise ParameterError("body", body, "the ring takes one net name")
 

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from . import draw
-from .guard_ring import check_width, implant_margin
+from .guard_ring import check_space, check_width, implant_margin
 from .kit import ParameterError
 from .schematic import SchematicError, number
 
@@ -50,13 +50,7 @@ def check_size(kit, key, value, share=1):
 
 def check_ring(kit, ring_width, ring_space):
     check_width(kit, ring_width)
-    least = least_ring_space(kit)
-    if isinstance(ring_space, bool) or not isinstance(ring_space, (int, float)):
-        raise ParameterError("ring_space", ring_space, "must be a number in um")
-    if ring_space + 1e-9 < least:
-        raise ParameterError("ring_space", ring_space, f"below {least} um, which keeps the ring's pSD a pSD space off the segments")
-    if abs(draw.snap(kit, ring_space) - ring_space) > 1e-9:
-        raise ParameterError("ring_space", ring_space, f"not on the {kit.grid} um grid")
+    check_space(kit, ring_space, least_ring_space(kit), "which keeps the ring's pSD a pSD space off the segments")
 
 
 def cleanly(layout, function, *arguments):
