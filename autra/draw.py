@@ -127,3 +127,13 @@ def pin(kit, cell, metal, box, net):
     centre = box.center()
     label(kit, cell, metal, net, centre.x, centre.y)
     return box
+
+
+def cleanly(layout, function, *arguments):
+    """Call function(*arguments), and on any error delete every cell it created before raising."""
+    before = {cell.cell_index() for cell in layout.each_cell()}
+    try:
+        return function(*arguments)
+    except Exception:
+        layout.delete_cells([cell.cell_index() for cell in layout.each_cell() if cell.cell_index() not in before])
+        raise

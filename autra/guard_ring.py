@@ -23,24 +23,22 @@ def check_width(kit, width):
     least = minimum_width(kit)
     if width is None:
         return least
-    if isinstance(width, bool) or not isinstance(width, (int, float)):
-        raise ParameterError("ring_width", width, "must be a number in um")
-    if width + 1e-9 < least:
-        raise ParameterError("ring_width", width, f"below {least} um, the least that holds a contact in tap diffusion")
-    if abs(draw.snap(kit, width) - width) > 1e-9:
-        raise ParameterError("ring_width", width, f"not on the {kit.grid} um grid")
-    return width
+    return _length(kit, "ring_width", width, least, "the least that holds a contact in tap diffusion")
 
 
 def check_space(kit, space, least, why):
     """A ring's clearance from what it encloses; one below `least` um or off the grid raises ParameterError."""
-    if isinstance(space, bool) or not isinstance(space, (int, float)):
-        raise ParameterError("ring_space", space, "must be a number in um")
-    if space + 1e-9 < least:
-        raise ParameterError("ring_space", space, f"below {least} um, {why}")
-    if abs(draw.snap(kit, space) - space) > 1e-9:
-        raise ParameterError("ring_space", space, f"not on the {kit.grid} um grid")
-    return space
+    return _length(kit, "ring_space", space, least, why)
+
+
+def _length(kit, name, value, least, why):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(name, value, "must be a number in um")
+    if value + 1e-9 < least:
+        raise ParameterError(name, value, f"below {least} um, {why}")
+    if abs(draw.snap(kit, value) - value) > 1e-9:
+        raise ParameterError(name, value, f"not on the {kit.grid} um grid")
+    return value
 
 
 def add_ring(kit, cell, inner, net, kind="p", width=None, label_side="bottom"):

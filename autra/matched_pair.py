@@ -108,12 +108,8 @@ def matched_pair(kit, layout, model, w, l, fingers, shared=(), nets=None, body="
     if not isinstance(body, str) or not body:
         raise ParameterError("body", body, "the ring takes one net name")
 
-    before = {cell.cell_index() for cell in layout.each_cell()}
-    try:
-        return _draw(kit, layout, model, finger, l, fingers, nets, body, name, devices, ring_width, ring_space)
-    except Exception:
-        layout.delete_cells([cell.cell_index() for cell in layout.each_cell() if cell.cell_index() not in before])
-        raise
+    return draw.cleanly(layout, _draw, kit, layout, model, finger, l, fingers, nets, body, name, devices, ring_width,
+                        ring_space)
 
 
 def plan(kit, layout, cell, model, finger, l, fingers, nets, devices=("MA", "MB")):

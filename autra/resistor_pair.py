@@ -6,7 +6,7 @@ from . import draw
 from .guard_ring import add_ring, check_width
 from .kit import ParameterError
 from .schematic import SchematicError
-from .segments import Row, Segment, check_count, check_ring, check_size, cleanly, limit
+from .segments import Row, Segment, check_count, check_ring, check_size, limit
 
 JOINS = ("series", "parallel")
 NETS = (("A1", "A2"), ("B1", "B2"))
@@ -53,7 +53,7 @@ def resistor_pair(kit, layout, w, l, segments, join="series", nets=NETS, sub=SUB
     """Draw two rppd resistors of w x l um, each in `segments` segments, and return the new cell."""
     check(kit, w, l, segments, join, nets, sub, ring_width, ring_space)
     nets = tuple(tuple(ends) for ends in nets)
-    return cleanly(layout, _draw, kit, layout, w, l, segments, join, nets, sub, name, ring_width, ring_space)
+    return draw.cleanly(layout, _draw, kit, layout, w, l, segments, join, nets, sub, name, ring_width, ring_space)
 
 
 def _wires(segments, join, nets):

@@ -10,7 +10,7 @@ import klayout.db as db
 from . import draw
 from .guard_ring import add_ring
 from .kit import ParameterError
-from .segments import Row, Segment, check_count, check_ring, check_size, cleanly
+from .segments import Row, Segment, check_count, check_ring, check_size
 
 # still imported from here by the tests and the guard-ring cases
 from .segments import least_ring_space, segment_gap  # noqa: F401
@@ -34,7 +34,7 @@ def check(kit, w, l, segments, ring_width=None, ring_space=1.0):
 def resistor_string(kit, layout, w, l, segments, name="resistor_string", ring_width=None, ring_space=1.0):
     """Draw `segments` rppd segments of w x l um in series and return the new cell."""
     check(kit, w, l, segments, ring_width, ring_space)
-    return cleanly(layout, _draw, kit, layout, w, l, segments, name, ring_width, ring_space)
+    return draw.cleanly(layout, _draw, kit, layout, w, l, segments, name, ring_width, ring_space)
 
 
 def _draw(kit, layout, w, l, segments, name, ring_width, ring_space):

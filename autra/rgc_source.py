@@ -149,8 +149,8 @@ def mirror_rows(sizes, block):
 
     Returns the unit lists and the shift of the middle row against the outer ones. Where the
     rows hold M0 and M1 in one ratio, no shift moves M0 against M1, so the places of M0 are
-    chosen for the least error and a space widens the break beside M0 in one row by what is
-    left of it. Fingers of M0 and M1 of unequal widths cannot share a strip, so M0 then stands
+    chosen for the least error, and a space beside M0, shared by the rows that can take one,
+    takes up what is left. Fingers of M0 and M1 of unequal widths cannot share a strip, so M0 then stands
     on a diffusion of its own and each row breaks on both sides of it.
     """
     plan = mirror_plan(sizes)
@@ -208,17 +208,17 @@ def mirror_rows(sizes, block):
         # side that breaks already, so that no row grows by all of it
         slopes = []
         for index, counts in enumerate(plan):
-            best = None
+            steepest = None
             for side in (-1, 1) if counts[0] else ():
                 padded = moments(mirror_units(sizes, counts, places[index], (side, 1.0)))
                 if padded[1] > breaks:
                     continue
                 trial = rows[:index] + [padded] + rows[index + 1:]
                 slope = error(trial, solve(trial)) - left_over
-                if slope * -left_over > 1e-12 and (best is None or abs(slope) > abs(best[0])):
-                    best = (slope, side)
-            if best:
-                slopes.append((index, *best))
+                if slope * -left_over > 1e-12 and (steepest is None or abs(slope) > abs(steepest[0])):
+                    steepest = (slope, side)
+            if steepest:
+                slopes.append((index, *steepest))
         if slopes:
             width = draw.snap(block.kit, -left_over / sum(slope for _, slope, _ in slopes))
             for index, _, side in slopes:

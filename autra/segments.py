@@ -53,16 +53,6 @@ def check_ring(kit, ring_width, ring_space):
     check_space(kit, ring_space, least_ring_space(kit), "which keeps the ring's pSD a pSD space off the segments")
 
 
-def cleanly(layout, function, *arguments):
-    """Call function(*arguments), and on any error delete every cell it created before raising."""
-    before = {cell.cell_index() for cell in layout.each_cell()}
-    try:
-        return function(*arguments)
-    except Exception:
-        layout.delete_cells([cell.cell_index() for cell in layout.each_cell() if cell.cell_index() not in before])
-        raise
-
-
 class Segment:
     """One unbent rppd PCell, with its body and its two Metal1 heads."""
 

@@ -369,3 +369,15 @@ def test_cached_area_is_redrawn_when_the_layout_code_changes(tmp_path, monkeypat
     monkeypatch.setattr(area, "_generators", lambda: "another generator")
     assert area.drawn_area("rgc_source", "text") == pytest.approx(120)
     assert drawn == ["rgc_source", "rgc_source"]
+
+
+@pytest.mark.parametrize("fingers, finger_um, expected", [(3, 6.0, (18.0, 0.2, 4)), (4, 6.0, (24.0, 0.2, 4)),
+                                                           (3, 3.25, (9.76, 0.2, 4))])
+def test_matched_device_takes_an_even_finger_count_at_its_width(fingers, finger_um, expected):
+    assert design.paired(fingers, finger_um, 0.2) == pytest.approx(expected)
+
+
+def test_booster_sink_is_split_into_an_even_count():
+    point = dict(design.FIRST, booster_ua=30)
+    w, l, fingers = design.sizes(point)["folder"]["XMBSP"]
+    assert fingers % 2 == 0 and w == pytest.approx(30.0)
