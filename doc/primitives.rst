@@ -705,6 +705,9 @@ model takes another branch for an even finger count. Worst figure over the corne
      - 61.36 (fast_cold)
      - -2.76
 
+The bandwidth row is met with every cell as its schematic; with the signed-off cells
+extracted it fails at the T3 crossing at slow_hot and fast_slow_hot.
+
 No crossing row moved by more than the sampling error of its statistic over 30 samples
 (sigma times the square root of 1/30 + 9/58, 0.51 to 0.73 mV); the largest change is
 0.87 of it (T1, mean minus 3 sigma at fast_hot). The crossings, position error and tail

@@ -19,7 +19,7 @@ The MOS primitives are laid out by the row code in `autra/rows.py`, which turns 
 
 The folder's other matched groups (MB, MC, the boosters and their sinks, the shift sinks, the servo's input pair and its loads, and the load, shift and damping resistors) are cells of their own, `matched_pair_*` and `resistor_pair_*`, each signed off alone at the folder's sizes. Their schematics hold the two device lines of `cells/folder.spice` and are written from it by `python3 -m autra.groups`; `make` reruns it when the folder's schematic changes, and a unit test fails when one is stale.
 
-The benches in `benches/` are plain ngspice decks that `signoff` runs over the corners of the specification. Figures that one `.meas` line cannot give are computed by `autra/measure.py` from the data a deck writes. The rgc_op deck runs on a copy of rgc_source whose loop is cut at the gate of M2, which `python3 -m autra.loop` makes from the netlist under test, schematic or extracted. In the same way, the readout deck runs on a copy of the folder whose booster and servo loops are cut, made by `python3 -m autra.readout`. `python3 -m autra.unregulated OUT` writes the folder without its readout regulation at the same sizes, which `signoff sim` takes with `-D folder_schematic=OUT`. The documents in `doc/` describe the primitives, the design review and the run times.
+The benches in `benches/` are plain ngspice decks that `signoff` runs over the corners of the specification. Every folder bench feeds IBIAS with 10 uA from VDD, drives VIN from an ideal voltage source, and holds VREFN and VREFP with ideal sources at the values of `benches/references.spice`. Figures that one `.meas` line cannot give are computed by `autra/measure.py` from the data a deck writes. The rgc_op deck runs on a copy of rgc_source whose loop is cut at the gate of M2, which `python3 -m autra.loop` makes from the netlist under test, schematic or extracted. In the same way, the readout deck runs on a copy of the folder whose booster and servo loops are cut, made by `python3 -m autra.readout`. `python3 -m autra.unregulated OUT` writes the folder without its readout regulation at the same sizes, which `signoff sim` takes with `-D folder_schematic=OUT`. The documents in `doc/` describe the primitives, the design review and the run times.
 
 Device sizes live only in the hand-written schematics in `cells/`, and the references VREFN and VREFP in `benches/references.spice`. The layout generator of a signed-off cell reads its sizes from `cells/CELL.spice`:
 
